@@ -1,0 +1,58 @@
+* trimmed code by the procedure's rule on AC levels
+
+* reference level at code 16 and 1 kHz
+alterparam code = 16
+reset
+ac lin 1 1k 1k
+let level = db(v(outp) - v(outn))
+set reference = "$&level"
+
+* bisection at 10 kHz, up in code while fc is low
+set code = 16
+set step = 8
+set lastcode = 16
+set lastlevel = 0
+set priorcode = 16
+set priorlevel = 0
+repeat 5
+  alterparam code = $code
+  reset
+  ac lin 1 10k 10k
+  let level = db(v(outp) - v(outn)) - ($reference)
+  set priorcode = $lastcode
+  set priorlevel = $lastlevel
+  set lastcode = $code
+  set lastlevel = "$&level"
+  if level < -3.01
+    let next = $code + $step
+  else
+    let next = $code - $step
+  end
+  set code = "$&next"
+  let half = $step / 2
+  set step = "$&half"
+end
+
+* nearest code from the Butterworth slope, 0.13 dB for 1 % of fc
+let error = (($lastlevel) + 3.01) / 0.13
+let perstep = ((($lastlevel) - ($priorlevel)) / 0.13) / ($lastcode - $priorcode)
+let best = $lastcode
+let besterror = abs(error)
+let below = $lastcode - 1
+let above = $lastcode + 1
+if below >= 0
+  if abs(error - perstep) < besterror
+    let best = below
+    let besterror = abs(error - perstep)
+  end
+end
+if above <= 31
+  if abs(error + perstep) < besterror
+    let best = above
+    let besterror = abs(error + perstep)
+  end
+end
+set trimcode = "$&best"
+alterparam code = $trimcode
+reset
+echo "trim_code = $trimcode"

@@ -1,0 +1,58 @@
+* gm_cell transconductance and DC gain with bias_core
+.param code=16
+.param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+
+* supply, reference and code
+vdd vdd 0 {vdd}
+vss vss 0 0
+ven en 0 {vdd}
+iref0 0 iref dc 2u
+rref iref 0 100meg
+vtrim4 trim4 0 {bit4*vdd}
+vtrim3 trim3 0 {bit3*vdd}
+vtrim2 trim2 0 {bit2*vdd}
+vtrim1 trim1 0 {bit1*vdd}
+vtrim0 trim0 0 {bit0*vdd}
+xbias iref en vcm vd2 vtn vbp vbpc vbf vdd vss bias_core
+xdac trim4 trim3 trim2 trim1 trim0 en vd2 vbf vdd vss trim_dac
+
+* one cell, inputs around vcm, outputs held at vcm by sources that read the current
+vip inp vcm dc 0 ac {0.5*drive_in}
+vin inn vcm dc 0 ac {-0.5*drive_in}
+vop outp vcm dc 0 ac {0.5*drive_out}
+von outn vcm dc 0 ac {-0.5*drive_out}
+.param drive_in=1 drive_out=0
+xcell inp inn outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm ba ba bb bb gm_cell
+
+.control
+foreach value 0 16 31
+  * transconductance: short-circuit output current per differential input volt
+  alterparam code = $value
+  alterparam drive_in = 1
+  alterparam drive_out = 0
+  reset
+  ac lin 1 1k 1k
+  let gm_us = real(i(vop)) * 1e6
+  set gm = "$&gm_us"
+  echo "gm_us_code$value = $gm"
+
+  * output conductance: inputs still, outputs driven differentially
+  alterparam drive_in = 0
+  alterparam drive_out = 1
+  reset
+  ac lin 1 1k 1k
+  let gout = -real(i(vop))
+  let adc_db = db($gm * 1e-6 / gout)
+  echo "adc_db_code$value = $&adc_db"
+
+  * operating point of the bias
+  op
+  let isupply = -i(vdd) * 1e6
+  let vcm_v = v(vcm)
+  let vd2_v = v(vd2)
+  echo "isupply_ua_code$value = $&isupply"
+  echo "vcm_v_code$value = $&vcm_v"
+  echo "vd2_v_code$value = $&vd2_v"
+end
+.endc

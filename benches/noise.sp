@@ -1,0 +1,22 @@
+* novagm input-referred noise at the trimmed code
+.include ../spice/ladder.spice
+.include ../spice/novagm.spice
+.include fixture.spice
+
+* enabled, one floating differential source so that .noise refers to it
+ven en_src 0 {vdd}
+iref0 0 iref dc 2u
+vsn inn_src vcm dc 0
+vin inp_src inn_src dc 0 ac 1
+
+.control
+.include findcode.ctl
+
+* integrate from 100 Hz to 10 kHz
+noise v(outp,outn) vin dec 40 100 10k
+setplot noise2
+let vn_uv = inoise_total * 1e6
+let on_uv = onoise_total * 1e6
+echo "vn_uv = $&vn_uv"
+echo "output_noise_uv = $&on_uv"
+.endc

@@ -1,0 +1,60 @@
+* novagm ladder
+
+.subckt ladder inp inn outp outn en vd2 vtn vbp vbpc vbf vcm vdd vss
+
+* capacitor sides in um: Cu = 15.72 pF, less each node's grounded load over two
+.param side1=66.41 side2=68.87 side3=65.12
+
+* each cell's loop-break pin pairs are joined here by wire
+
+* node 1: Gin x2, GRs x2, G21
+xgin1 inp inn n1p n1n vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_gin1 cmfb_gin1 boost_a_gin1 boost_a_gin1 boost_b_gin1 boost_b_gin1 gm_cell
+xgin2 inp inn n1p n1n vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_gin2 cmfb_gin2 boost_a_gin2 boost_a_gin2 boost_b_gin2 boost_b_gin2 gm_cell
+xgrs1 n1p n1n n1n n1p vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_grs1 cmfb_grs1 boost_a_grs1 boost_a_grs1 boost_b_grs1 boost_b_grs1 gm_cell
+xgrs2 n1p n1n n1n n1p vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_grs2 cmfb_grs2 boost_a_grs2 boost_a_grs2 boost_b_grs2 boost_b_grs2 gm_cell
+xg21 n2p n2n n1n n1p vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g21 cmfb_g21 boost_a_g21 boost_a_g21 boost_b_g21 boost_b_g21 gm_cell
+
+* node 2: G12 x2, G32
+xg12a n1p n1n n2p n2n vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g12a cmfb_g12a boost_a_g12a boost_a_g12a boost_b_g12a boost_b_g12a gm_cell
+xg12b n1p n1n n2p n2n vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g12b cmfb_g12b boost_a_g12b boost_a_g12b boost_b_g12b boost_b_g12b gm_cell
+xg32 outp outn n2n n2p vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g32 cmfb_g32 boost_a_g32 boost_a_g32 boost_b_g32 boost_b_g32 gm_cell
+
+* node 3: G23, GRL
+xg23 n2p n2n outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g23 cmfb_g23 boost_a_g23 boost_a_g23 boost_b_g23 boost_b_g23 gm_cell
+xgrl outp outn outn outp vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_grl cmfb_grl boost_a_grl boost_a_grl boost_b_grl boost_b_grl gm_cell
+
+* C1 = 2 Cu, as antiparallel cap_cmim pairs so that the bottom plates balance
+xc1a n1p n1n cap_cmim w={side1*1u} l={side1*1u}
+xc1b n1p n1n cap_cmim w={side1*1u} l={side1*1u}
+xc1c n1n n1p cap_cmim w={side1*1u} l={side1*1u}
+xc1d n1n n1p cap_cmim w={side1*1u} l={side1*1u}
+
+* C2 = 2 Cu
+xc2a n2p n2n cap_cmim w={side2*1u} l={side2*1u}
+xc2b n2p n2n cap_cmim w={side2*1u} l={side2*1u}
+xc2c n2n n2p cap_cmim w={side2*1u} l={side2*1u}
+xc2d n2n n2p cap_cmim w={side2*1u} l={side2*1u}
+
+* C3 = Cu, of which the 2 pF output load per side supplies 1 pF
+xc3a outp outn cap_cmim w={side3*1u} l={side3*1u}
+xc3b outn outp cap_cmim w={side3*1u} l={side3*1u}
+
+* node hold in power-down: each node pulled to vdd while en is low
+xhold1p n1p en vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xhold1n n1n en vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xhold2p n2p en vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xhold2n n2n en vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xhold3p outp en vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xhold3n outn en vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
+
+* estimated wire loads: routes of about 600, 400 and 300 um per node side
+xw1p n1p vss cparasitic c=60f
+xw1n n1n vss cparasitic c=60f
+xw2p n2p vss cparasitic c=40f
+xw2n n2n vss cparasitic c=40f
+xw3p outp vss cparasitic c=30f
+xw3n outn vss cparasitic c=30f
+xwip inp vss cparasitic c=20f
+xwin inn vss cparasitic c=20f
+
+.ends ladder

@@ -1,0 +1,1 @@
+"""novagm measurement code"""
