@@ -12,6 +12,7 @@ vsn inn_src vcm dc 0 ac -0.5
 * sweep the codes in one session, so that a mismatch sample holds for all of them
 set previous = 0
 set least = 1000
+set most = 0
 set code = 0
 repeat 32
   alterparam code = $code
@@ -28,6 +29,9 @@ repeat 32
     if rise < $least
       set least = "$&rise"
     end
+    if rise > $most
+      set most = "$&rise"
+    end
   end
   if $code = 0
     echo "fc_code0_khz = $&fc_khz"
@@ -40,4 +44,5 @@ repeat 32
   set code = "$&nextcode"
 end
 echo "min_step_pct = $least"
+echo "max_step_pct = $most"
 .endc

@@ -1,21 +1,5 @@
 * gm_cell transconductance and DC gain with bias_core
-.param code=16
-.param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
-.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
-
-* supply, reference and code
-vdd vdd 0 {vdd}
-vss vss 0 0
-ven en 0 {vdd}
-iref0 0 iref dc 2u
-rref iref 0 100meg
-vtrim4 trim4 0 {bit4*vdd}
-vtrim3 trim3 0 {bit3*vdd}
-vtrim2 trim2 0 {bit2*vdd}
-vtrim1 trim1 0 {bit1*vdd}
-vtrim0 trim0 0 {bit0*vdd}
-xbias iref en vcm vd2 vtn vbp vbpc vbf vdd vss bias_core
-xdac trim4 trim3 trim2 trim1 trim0 en vd2 vbf vdd vss trim_dac
+.include bias_fixture.spice
 
 * one cell, inputs around vcm, outputs held at vcm by sources that read the current
 vip inp vcm dc 0 ac {0.5*drive_in}

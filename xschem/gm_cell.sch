@@ -39,7 +39,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 120 30 0 1 {name=l_M4A_D sig_type=std_logic lab=c4a}
-C {lab_pin.sym} 80 0 0 0 {name=l_M4A_G sig_type=std_logic lab=cmfb_out}
+C {lab_pin.sym} 80 0 0 0 {name=l_M4A_G sig_type=std_logic lab=cmfb_in}
 C {lab_pin.sym} 120 -30 0 1 {name=l_M4A_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 0 0 1 {name=l_M4A_B sig_type=std_logic lab=vdd}
 T {load: vbp unit} 140 48 0 0 0.2 0.2 {}
@@ -65,7 +65,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 120 450 0 1 {name=l_M1A_D sig_type=std_logic lab=outn}
-C {lab_pin.sym} 80 480 0 0 {name=l_M1A_G sig_type=std_logic lab=boost_a_out}
+C {lab_pin.sym} 80 480 0 0 {name=l_M1A_G sig_type=std_logic lab=boost_a_in}
 C {lab_pin.sym} 120 510 0 1 {name=l_M1A_S sig_type=std_logic lab=vd2a}
 C {lab_pin.sym} 120 480 0 1 {name=l_M1A_B sig_type=std_logic lab=vss}
 T {regulated cascode: low VGS} 140 528 0 0 0.2 0.2 {}
@@ -104,7 +104,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 640 30 0 1 {name=l_M4B_D sig_type=std_logic lab=c4b}
-C {lab_pin.sym} 600 0 0 0 {name=l_M4B_G sig_type=std_logic lab=cmfb_out}
+C {lab_pin.sym} 600 0 0 0 {name=l_M4B_G sig_type=std_logic lab=cmfb_in}
 C {lab_pin.sym} 640 -30 0 1 {name=l_M4B_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 0 0 1 {name=l_M4B_B sig_type=std_logic lab=vdd}
 T {load: vbp unit} 660 48 0 0 0.2 0.2 {}
@@ -130,7 +130,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 640 450 0 1 {name=l_M1B_D sig_type=std_logic lab=outp}
-C {lab_pin.sym} 600 480 0 0 {name=l_M1B_G sig_type=std_logic lab=boost_b_out}
+C {lab_pin.sym} 600 480 0 0 {name=l_M1B_G sig_type=std_logic lab=boost_b_in}
 C {lab_pin.sym} 640 510 0 1 {name=l_M1B_S sig_type=std_logic lab=vd2b}
 C {lab_pin.sym} 640 480 0 1 {name=l_M1B_B sig_type=std_logic lab=vss}
 T {regulated cascode: low VGS} 660 528 0 0 0.2 0.2 {}
