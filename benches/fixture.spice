@@ -31,8 +31,9 @@ rinp inp_src inp 1k
 rinn inn_src inn 1k
 
 * output load, 2 pF per side, and the largest vcm pin load
-coutp outp 0 2p
-coutn outn 0 2p
+.param cload=2p
+coutp outp 0 {cload}
+coutn outn 0 {cload}
 cvcm vcm 0 20p
 
 * macro

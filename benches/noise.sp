@@ -12,9 +12,8 @@ vin inp_src inn_src dc 0 ac 1
 .control
 .include findcode.ctl
 
-* integrate from 100 Hz to 10 kHz
+* integrate from 100 Hz to 10 kHz, the totals plot is current afterwards
 noise v(outp,outn) vin dec 40 100 10k
-setplot noise2
 let vn_uv = inoise_total * 1e6
 let on_uv = onoise_total * 1e6
 echo "vn_uv = $&vn_uv"

@@ -3,7 +3,7 @@
 .subckt ladder inp inn outp outn en vd2 vtn vbp vbpc vbf vcm vdd vss
 
 * capacitor sides in um: Cu = 15.72 pF, less each node's grounded load over two
-.param side1=66.41 side2=68.87 side3=65.12
+.param side1=65.14 side2=68.14 side3=64.09
 
 * each cell's loop-break pin pairs are joined here by wire
 

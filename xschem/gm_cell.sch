@@ -174,10 +174,10 @@ C {lab_pin.sym} 1160 -30 0 1 {name=l_MBTA_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 0 0 1 {name=l_MBTA_B sig_type=std_logic lab=vdd}
 T {tail: about ID2/8} 1180 48 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 240 0 0 {name=MBOA
-l=2u
-w=1u
+l=4u
+w=2u
 ng=1
-m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
+m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -185,12 +185,12 @@ C {lab_pin.sym} 1160 270 0 1 {name=l_MBOA_D sig_type=std_logic lab=boost_a_out}
 C {lab_pin.sym} 1120 240 0 0 {name=l_MBOA_G sig_type=std_logic lab=vd2a}
 C {lab_pin.sym} 1160 210 0 1 {name=l_MBOA_S sig_type=std_logic lab=bta}
 C {lab_pin.sym} 1160 240 0 1 {name=l_MBOA_B sig_type=std_logic lab=vdd}
-T {input: high VSG for headroom} 1180 288 0 0 0.2 0.2 {}
+T {input: high VSG for headroom, 8 um2 for flicker} 1180 288 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 480 0 0 {name=MBRA
-l=2u
-w=1u
+l=4u
+w=2u
 ng=1
-m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
+m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -200,10 +200,10 @@ C {lab_pin.sym} 1160 450 0 1 {name=l_MBRA_S sig_type=std_logic lab=bta}
 C {lab_pin.sym} 1160 480 0 1 {name=l_MBRA_B sig_type=std_logic lab=vdd}
 T {input: matches MBOA} 1180 528 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 720 0 0 {name=MBNA
-l=2u
-w=0.5u
+l=8u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -211,12 +211,12 @@ C {lab_pin.sym} 1160 690 0 1 {name=l_MBNA_D sig_type=std_logic lab=bma}
 C {lab_pin.sym} 1120 720 0 0 {name=l_MBNA_G sig_type=std_logic lab=bma}
 C {lab_pin.sym} 1160 750 0 1 {name=l_MBNA_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 720 0 1 {name=l_MBNA_B sig_type=std_logic lab=vss}
-T {mirror diode: small for speed} 1180 768 0 0 0.2 0.2 {}
+T {mirror diode: long, for low flicker noise} 1180 768 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 960 0 0 {name=MBMA
-l=2u
-w=0.5u
+l=8u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -239,10 +239,10 @@ C {lab_pin.sym} 1680 -30 0 1 {name=l_MBTB_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 0 0 1 {name=l_MBTB_B sig_type=std_logic lab=vdd}
 T {tail: about ID2/8} 1700 48 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 240 0 0 {name=MBOB
-l=2u
-w=1u
+l=4u
+w=2u
 ng=1
-m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
+m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -250,12 +250,12 @@ C {lab_pin.sym} 1680 270 0 1 {name=l_MBOB_D sig_type=std_logic lab=boost_b_out}
 C {lab_pin.sym} 1640 240 0 0 {name=l_MBOB_G sig_type=std_logic lab=vd2b}
 C {lab_pin.sym} 1680 210 0 1 {name=l_MBOB_S sig_type=std_logic lab=btb}
 C {lab_pin.sym} 1680 240 0 1 {name=l_MBOB_B sig_type=std_logic lab=vdd}
-T {input: high VSG for headroom} 1700 288 0 0 0.2 0.2 {}
+T {input: high VSG for headroom, 8 um2 for flicker} 1700 288 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 480 0 0 {name=MBRB
-l=2u
-w=1u
+l=4u
+w=2u
 ng=1
-m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
+m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -265,10 +265,10 @@ C {lab_pin.sym} 1680 450 0 1 {name=l_MBRB_S sig_type=std_logic lab=btb}
 C {lab_pin.sym} 1680 480 0 1 {name=l_MBRB_B sig_type=std_logic lab=vdd}
 T {input: matches MBOB} 1700 528 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1660 720 0 0 {name=MBNB
-l=2u
-w=0.5u
+l=8u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -276,12 +276,12 @@ C {lab_pin.sym} 1680 690 0 1 {name=l_MBNB_D sig_type=std_logic lab=bmb}
 C {lab_pin.sym} 1640 720 0 0 {name=l_MBNB_G sig_type=std_logic lab=bmb}
 C {lab_pin.sym} 1680 750 0 1 {name=l_MBNB_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 720 0 1 {name=l_MBNB_B sig_type=std_logic lab=vss}
-T {mirror diode: small for speed} 1700 768 0 0 0.2 0.2 {}
+T {mirror diode: long, for low flicker noise} 1700 768 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1660 960 0 0 {name=MBMB
-l=2u
-w=0.5u
+l=8u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -292,24 +292,24 @@ C {lab_pin.sym} 1680 960 0 1 {name=l_MBMB_B sig_type=std_logic lab=vss}
 T {mirror output} 1700 1008 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 1200 0 0 {name=CBA
 model=cap_cmim
-w=4e-6
-l=4e-6
+w=11.5e-6
+l=11.5e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1140 1170 0 0 {name=l_CBA_P sig_type=std_logic lab=boost_a_out}
 C {lab_pin.sym} 1140 1230 0 0 {name=l_CBA_M sig_type=std_logic lab=vss}
-T {booster compensation, 25 fF} 1180 1248 0 0 0.2 0.2 {}
+T {booster compensation, 200 fF} 1180 1248 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1660 1200 0 0 {name=CBB
 model=cap_cmim
-w=4e-6
-l=4e-6
+w=11.5e-6
+l=11.5e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1660 1170 0 0 {name=l_CBB_P sig_type=std_logic lab=boost_b_out}
 C {lab_pin.sym} 1660 1230 0 0 {name=l_CBB_M sig_type=std_logic lab=vss}
-T {booster compensation, 25 fF} 1700 1248 0 0 0.2 0.2 {}
+T {booster compensation, 200 fF} 1700 1248 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2180 0 0 0 {name=MFP
 l=2u
 w=2u
@@ -551,24 +551,24 @@ C {lab_pin.sym} 4280 240 0 1 {name=l_MEPC_B sig_type=std_logic lab=c4e}
 T {cascode: M3 density, same VSD as M4} 4300 288 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4780 0 0 0 {name=CCP
 model=cap_cmim
-w=36e-6
-l=36e-6
+w=40e-6
+l=40e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 4780 -30 0 0 {name=l_CCP_P sig_type=std_logic lab=outp}
 C {lab_pin.sym} 4780 30 0 0 {name=l_CCP_M sig_type=std_logic lab=vss}
-T {2 pF, sets CMFB phase margin} 4820 48 0 0 0.2 0.2 {}
+T {2.4 pF, sets CMFB phase margin} 4820 48 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4780 240 0 0 {name=CCN
 model=cap_cmim
-w=36e-6
-l=36e-6
+w=40e-6
+l=40e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 4780 210 0 0 {name=l_CCN_P sig_type=std_logic lab=outn}
 C {lab_pin.sym} 4780 270 0 0 {name=l_CCN_M sig_type=std_logic lab=vss}
-T {2 pF, sets CMFB phase margin} 4820 288 0 0 0.2 0.2 {}
+T {2.4 pF, sets CMFB phase margin} 4820 288 0 0 0.2 0.2 {}
 T {inp drives side A, which sinks from outn, so a rise of inp - inn pushes current out of outp.} 0 1272 0 0 0.25 0.25 {}
 T {MES takes the sensed common mode (cms) and MER the reference (cmr). Swapping the two nets turns the loop positive.} 3120 1272 0 0 0.25 0.25 {}
-T {CCP and CCN load each output with 2 pF to vss for the common-mode loop, so the ladder capacitors must be reduced by it.} 4160 552 0 0 0.25 0.25 {}
+T {CCP and CCN load each output with 2.4 pF to vss for the common-mode loop, so the ladder capacitors must be reduced by it.} 4160 552 0 0 0.25 0.25 {}

@@ -71,7 +71,7 @@ class Bench:
         files = [self.header, self.netlist] + [self.root / name for name in SOURCES]
         return "".join(f'.include "{path}"\n' for path in files)
 
-    def deck(self, title, code, stimulus, control, temp_c=None):
+    def deck(self, title, code, stimulus, control, temp_c=None, load_f=None):
         """Text of one deck around the fixture, at a trim code."""
         lines = [f"* {title}", self.includes()]
         if temp_c is not None:
@@ -83,8 +83,10 @@ class Bench:
             ]
         # The fixture sets code=16 first. ngspice keeps the last definition and
         # derives the bit parameters from it.
+        lines += [f".param code={code}"]
+        if load_f is not None:
+            lines += [f".param cload={load_f:g}"]
         lines += [
-            f".param code={code}",
             "",
             "* enable and reference",
             "ven en_src 0 {vdd}",
@@ -118,7 +120,7 @@ class Bench:
         title = f"novagm {self.prefix} tone, code {code}, {freq_hz:g} Hz"
         return self.deck(title, code, stimulus, control)
 
-    def ac_deck(self, name, code, temp_c=None):
+    def ac_deck(self, name, code, temp_c=None, load_f=None):
         stimulus = [
             "vsp inp_src vcm dc 0 ac 0.5",
             "vsn inn_src vcm dc 0 ac -0.5",
@@ -131,8 +133,9 @@ class Bench:
             f"wrdata {name}.dat v(outp)-v(outn) v(inp)-v(inn)",
         ]
         where = "" if temp_c is None else f", {temp_c:g} C"
+        where += "" if load_f is None else f", {load_f * 1e12:g} pF per output"
         title = f"novagm {self.prefix} ac, code {code}{where}"
-        return self.deck(title, code, stimulus, control, temp_c)
+        return self.deck(title, code, stimulus, control, temp_c, load_f)
 
     def write(self, name, text):
         path = self.workdir / f"{name}.sp"
@@ -197,9 +200,9 @@ class Bench:
             raise BenchError(f"{name}: no output tone")
         return 20 * math.log10(abs(out_amplitude) / abs(in_amplitude))
 
-    def ac_response(self, name, code, temp_c=None):
+    def ac_response(self, name, code, temp_c=None, load_f=None):
         """Frequency and complex gain from one AC run."""
-        log = self.run(name, self.ac_deck(name, code, temp_c))
+        log = self.run(name, self.ac_deck(name, code, temp_c, load_f))
 
         # confirm the temperature that ngspice used
         if temp_c is not None:
@@ -221,8 +224,8 @@ class Bench:
             raise BenchError(f"{name}: differential input is not 1 V over the whole sweep")
         return freq, output / inputs
 
-    def ac_corner_hz(self, name, code, temp_c=None):
-        freq, gain = self.ac_response(name, code, temp_c)
+    def ac_corner_hz(self, name, code, temp_c=None, load_f=None):
+        freq, gain = self.ac_response(name, code, temp_c, load_f)
         return corner(name, freq, gain)
 
 

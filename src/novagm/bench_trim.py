@@ -6,6 +6,9 @@ import sys
 from .bench import Bench, main_guard, number, progress
 from .trim import REFERENCE_HZ, START_CODE, TARGET_HZ, trim
 
+# output load per side in use, 2 pF within 10 %, the same as on the tester
+LOADS_F = (1.8e-12, 2.2e-12)
+
 
 def run(dry_run):
     bench = Bench("trim")
@@ -37,11 +40,15 @@ def run(dry_run):
     result = trim(level)
     progress(f"trim: code {result.code}, estimated fc error {result.error_pct:+.2f} %")
 
-    # check fc at the picked code with one AC run
+    # check fc at the picked code by AC, at the trim load and at both ends of its tolerance
     fc_hz = bench.ac_corner_hz("trim_ac", result.code)
     progress(f"trim_ac: code {result.code}, fc {fc_hz / 1e3:.4f} kHz")
-
-    print(f"fc_khz = {number(fc_hz / 1e3)}")
+    print(f"fc_nominal_khz = {number(fc_hz / 1e3)}")
+    for load_f in LOADS_F:
+        name = f"trim_ac_{load_f * 1e12:g}p".replace(".", "p")
+        fc_hz = bench.ac_corner_hz(name, result.code, load_f=load_f)
+        progress(f"{name}: code {result.code}, fc {fc_hz / 1e3:.4f} kHz")
+        print(f"fc_khz = {number(fc_hz / 1e3)}")
     print(f"code = {result.code}")
     print(f"level_ref_db = {number(result.reference_db)}")
     for index, measurement in enumerate(result.measurements[1:], start=1):

@@ -1,0 +1,132 @@
+Design notes
+============
+
+These notes record how the first-cut transistor circuit was sized. Every
+figure is from the schematic netlists (xschem leaf cells, SPICE above them)
+simulated in ngspice with the IHP SG13G2 models, and names the run that made
+it. None comes from a layout or from the model yet.
+
+Transconductance and Cu
+-----------------------
+
+Gm was measured before the capacitors were fixed, on one gm_cell fed by
+bias_core and trim_dac at tt (3.3 V, 27 C), with its outputs held at vcm by
+sources that read the short-circuit current. Run:
+``signoff sim signoff/novagm.toml gm --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - x
+     - Gm (uS)
+     - Adc (dB)
+     - vcm (V)
+     - vd2 (V)
+   * - 0
+     - 0.60
+     - 0.534
+     - 72.3
+     - 1.827
+     - 0.473
+   * - 16
+     - 0.32
+     - 1.027
+     - 79.7
+     - 1.825
+     - 0.606
+   * - 31
+     - 0.06
+     - 1.827
+     - 93.6
+     - 1.823
+     - 0.836
+
+The formula Gm = 0.5 gm2sat (1 - sqrt(x)) with gm2sat = 4.5 uS gives 0.51,
+0.98 and 1.71 uS. Code 31 reads about 7 % high because M0 and M2 see
+different body bias, so VD2 sits lower than the formula assumes.
+
+Cu is set so that 10 kHz lies at the log centre of the range at tt:
+Cu = sqrt(Gm(0) Gm(31)) / (2 pi 10 kHz) = 0.988 uS / 62.8 krad/s = 15.72 pF.
+That puts fc(0) at 5.40 kHz and fc(31) at 18.5 kHz by hand, against the
+budget of 5.7 kHz or less and 17.3 kHz or more.
+
+Ladder capacitors
+-----------------
+
+Each node's grounded capacitance per side counts half towards its
+differential capacitance, so the floating capacitors are the node's target
+less half of that. A gm_cell output carries 1.96 pF, of which 1.95 pF is its
+own common-mode compensation capacitor, and an input about 24 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Target
+     - Grounded per side
+     - Floating
+     - cap_cmim units
+   * - 1
+     - 2 Cu = 31.44 pF
+     - 5 outputs, 4 inputs, 60 fF wire: 9.96 pF
+     - 26.46 pF
+     - 4 of 66.41 um square
+   * - 2
+     - 2 Cu = 31.44 pF
+     - 3 outputs, 2 inputs, 40 fF wire: 5.97 pF
+     - 28.46 pF
+     - 4 of 68.87 um square
+   * - 3
+     - Cu = 15.72 pF
+     - 2 outputs, 2 inputs, 30 fF wire, 2 pF load: 6.00 pF
+     - 12.72 pF
+     - 2 of 65.12 um square
+
+Each node's floating capacitor is split into antiparallel halves so that the
+bottom-plate parasitics balance. The MIM area is about 44,000 um^2 for the
+ladder and 26,000 um^2 for the compensation capacitors inside the ten cells.
+
+Trim range over the corners
+---------------------------
+
+The ``codes`` bench sweeps all 32 codes in one ngspice session. The rows
+below are from one ``signoff run signoff/novagm.toml`` on the schematic, one
+corner per run.
+
+.. include:: codes_corners.rst
+
+Operating point
+---------------
+
+``signoff sim signoff/novagm.toml headroom --corner tt`` holds one cell at the
+peak of a 1 Vpp input with its outputs at vcm +- 0.29 V. At code 31 the
+smallest margins are 0.19 V on the tail MG6, 0.26 V on the high side's M3,
+0.32 V on M4 (code 16) and 0.54 V on the low side's M1. M2 on the low input
+stays 0.08 V inside the triode region at code 31 and 0.31 V at code 16.
+
+``signoff sim signoff/novagm.toml vd2_swing --corner tt`` drives one cell with
+0.25 V peak per side at 2 kHz. The booster holds VD2 to 0.30, 0.44 and
+0.66 mVpp at codes 0, 16 and 31.
+
+Loop-break pins
+---------------
+
+gm_cell has three pin pairs that the parent joins by wire: cmfb_out and
+cmfb_in at the M4 gates, and boost_a_out, boost_a_in, boost_b_out and
+boost_b_in at the M1 gates. The ``cmfb`` and ``booster`` benches open a pair
+and inject there by Tian's method, so that they read the true loop gain with
+the node's load share attached. The layout of gm_cell must bring each pair
+out as two pins and the ladder must join them, in the layout too.
+
+Deviations from the plan
+------------------------
+
+The tail replica under the M2 replica in bias_core is an rhigh resistor
+(about 166 kohm) rather than two tail units. Two diode-connected units put the
+replica's source at 0.66 V and vcm at 2.24 V, which left too little room for
+the PMOS load at 3.0 V. The resistor sets the cells' tail node to about
+0.28 V, which keeps 0.19 V of saturation margin on MG6 at tt.
+
+The power-down complement of en is made by one CMOS inverter inside
+bias_core. It acts only as a switch driver and holds no state.
