@@ -49,15 +49,17 @@ different body bias, so VD2 sits lower than the formula assumes.
 Cu is set so that 10 kHz lies at the log centre of the range at tt:
 Cu = sqrt(Gm(0) Gm(31)) / (2 pi 10 kHz) = 0.988 uS / 62.8 krad/s = 15.72 pF.
 That puts fc(0) at 5.40 kHz and fc(31) at 18.5 kHz by hand, against the
-budget of 5.7 kHz or less and 17.3 kHz or more.
+budget of 5.7 kHz or less and 17.3 kHz or more. The common-mode compensation
+capacitor of each output was later raised from 2.0 to 2.4 pF for phase margin
+at ff_hot, and the floating capacitors were reduced to match.
 
 Ladder capacitors
 -----------------
 
 Each node's grounded capacitance per side counts half towards its
 differential capacitance, so the floating capacitors are the node's target
-less half of that. A gm_cell output carries 1.96 pF, of which 1.95 pF is its
-own common-mode compensation capacitor, and an input about 24 fF.
+less half of that. A gm_cell output carries about 2.36 pF, nearly all of it
+its own 2.4 pF common-mode compensation capacitor, and an input about 24 fF.
 
 .. list-table::
    :header-rows: 1
@@ -69,23 +71,23 @@ own common-mode compensation capacitor, and an input about 24 fF.
      - cap_cmim units
    * - 1
      - 2 Cu = 31.44 pF
-     - 5 outputs, 4 inputs, 60 fF wire: 9.96 pF
-     - 26.46 pF
-     - 4 of 66.41 um square
+     - 5 outputs, 4 inputs, 60 fF wire: 11.96 pF
+     - 25.46 pF
+     - 4 of 65.14 um square
    * - 2
      - 2 Cu = 31.44 pF
-     - 3 outputs, 2 inputs, 40 fF wire: 5.97 pF
-     - 28.46 pF
-     - 4 of 68.87 um square
+     - 3 outputs, 2 inputs, 40 fF wire: 7.17 pF
+     - 27.86 pF
+     - 4 of 68.14 um square
    * - 3
      - Cu = 15.72 pF
-     - 2 outputs, 2 inputs, 30 fF wire, 2 pF load: 6.00 pF
-     - 12.72 pF
-     - 2 of 65.12 um square
+     - 2 outputs, 2 inputs, 30 fF wire, 2 pF load: 6.80 pF
+     - 12.32 pF
+     - 2 of 64.09 um square
 
 Each node's floating capacitor is split into antiparallel halves so that the
-bottom-plate parasitics balance. The MIM area is about 44,000 um^2 for the
-ladder and 26,000 um^2 for the compensation capacitors inside the ten cells.
+bottom-plate parasitics balance. The MIM area is about 43,000 um^2 for the
+ladder and 32,000 um^2 for the compensation capacitors inside the ten cells.
 
 Trim range over the corners
 ---------------------------
@@ -94,7 +96,68 @@ The ``codes`` bench sweeps all 32 codes in one ngspice session. The rows
 below are from one ``signoff run signoff/novagm.toml`` on the schematic, one
 corner per run.
 
-.. include:: codes_corners.rst
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fc at code 0 (kHz)
+     - fc at code 31 (kHz)
+     - Smallest step (%)
+     - Largest step (%)
+     - Trimmed code
+     - fc after trim (kHz)
+   * - tt
+     - 5.25
+     - 18.41
+     - 3.73
+     - 5.05
+     - 15
+     - 9.87 to 9.89
+   * - ss_cold
+     - 5.28
+     - 18.67
+     - 3.74
+     - 5.20
+     - 15
+     - 10.00 to 10.02
+   * - ss_hot
+     - 3.79
+     - 13.00
+     - 3.67
+     - 5.04
+     - 25
+     - 10.19 to 10.21
+   * - ff_hot
+     - 5.11
+     - 17.32
+     - 3.66
+     - 4.82
+     - 17
+     - 10.09 to 10.11
+   * - ff_cold
+     - 7.20
+     - 25.74
+     - 3.78
+     - 5.08
+     - 7
+     - 9.90 to 9.92
+
+The fc after trim is the AC check at the picked code with 1.8 pF and 2.2 pF
+per output. Both reach rows hold with 4 % margin at their worst corners
+(12.5 kHz against 13.00 kHz at ss_hot, 8.0 kHz against 7.20 kHz at ff_cold),
+and 10 kHz sits at code 15 at tt, near the middle of the range. The largest
+step is just above the 5 % budget at code 0, where the nearest pick is still
+within 2.6 %. The range of x and Cu were left as sized from Gm.
+
+Input common mode
+-----------------
+
+``signoff sim signoff/novagm.toml input_cm --corner tt`` moves the input
+common mode away from vcm. At code 16 the passband gain is 0.86 dB at
+vcm - 60 mV, 0.19 dB at vcm and -0.15 dB at vcm + 30 mV, about -11 mdB per
+mV, so the gain stays within 0.5 dB from about vcm - 28 mV to vcm + 60 mV at
+tt. At code 31 it is 0.50, 0.10 and -0.15 dB. fc does not move. You must
+drive the inputs from the vcm pin.
 
 Operating point
 ---------------
