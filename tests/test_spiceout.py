@@ -30,7 +30,7 @@ def test_tran_real():
 
 
 def test_log_values():
-    values = read_log_values(CASES / "rc_run.log", ["v(temper_probe)", "f3db"])
+    values = read_log_values(CASES / "rc_run_output.txt", ["v(temper_probe)", "f3db"])
     assert values["v(temper_probe)"] == 85.0
     assert values["f3db"] == pytest.approx(10e3, rel=1e-3)
 
@@ -75,7 +75,7 @@ def test_scale_mismatch(tmp_path):
 def test_log_missing_value():
     # the failed measure in the log leaves no value behind
     with pytest.raises(SpiceOutputError, match="fnone"):
-        read_log_values(CASES / "rc_run.log", ["fnone"])
+        read_log_values(CASES / "rc_run_output.txt", ["fnone"])
 
 
 def test_log_garbled_value():
