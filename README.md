@@ -99,7 +99,7 @@ make          # netlist the cells and run the filter's response at tt
 make check    # pytest, then signoff run on every configuration, then the pending list
 ```
 
-`make` takes about a minute. `make check` takes about 20 minutes on 8 cores.
+`make` takes about a minute and `make check` about 12 minutes on 8 cores.
 The block benches are run by hand, for example
 `signoff sim signoff/novagm.toml headroom --corner ss_cold`.
 
