@@ -3,7 +3,7 @@
 .subckt ladder inp inn outp outn en vd2 vtn vbp vbpc vbf vcm vdd vss
 
 * capacitor sides in um: Cu = 15.72 pF, less each node's grounded load over two
-.param side1=65.14 side2=68.14 side3=64.09
+.param side1=56.96 side2=63.61 side3=57.47
 
 * each cell's loop-break pin pairs are joined here by wire
 

@@ -50,12 +50,12 @@ C {lab_pin.sym} 180 569 0 0 {name=l17 sig_type=std_logic lab=vpm}
 C {lab_pin.sym} 220 599 0 1 {name=l18 sig_type=std_logic lab=vcmr}
 C {lab_pin.sym} 220 569 0 1 {name=l19 sig_type=std_logic lab=vdd}
 T {ID2sat plus follower bias} 380 559 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 696 0 0 {name=M2R l=10u w=0.6u ng=1 m="1 as=0.36p ad=0.36p ps=2.4u pd=2.4u" model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 696 0 0 {name=M2R l=20u w=1.2u ng=1 m="1 as=0.72p ad=0.72p ps=3.6u pd=3.6u" model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 666 0 1 {name=l20 sig_type=std_logic lab=vcmr}
 C {lab_pin.sym} 180 696 0 0 {name=l21 sig_type=std_logic lab=vcmr}
 C {lab_pin.sym} 220 726 0 1 {name=l22 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 220 696 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {M2 size} 380 686 0 0 0.2 0.2 {}
+T {M2 size, 24 um2} 380 686 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 823 0 0 {name=RTR w=0.5e-6 l=56e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 793 0 1 {name=l24 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 200 853 0 1 {name=l26 sig_type=std_logic lab=vss}
@@ -138,12 +138,12 @@ C {lab_pin.sym} 740 1448 0 1 {name=l78 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 740 1418 0 1 {name=l79 sig_type=std_logic lab=vdd}
 T {about 15 uA into 5 pF} 900 1408 0 0 0.2 0.2 {}
 T {M0 and ID0 mirror} 1180 -320 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 -200 0 0 {name=M0 l=10u w=0.6u ng=1 m="1 as=0.36p ad=0.36p ps=2.4u pd=2.4u" model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 -200 0 0 {name=M0 l=20u w=1.2u ng=1 m="1 as=0.72p ad=0.72p ps=3.6u pd=3.6u" model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -230 0 1 {name=l80 sig_type=std_logic lab=vp0}
 C {lab_pin.sym} 1220 -200 0 0 {name=l81 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1260 -170 0 1 {name=l82 sig_type=std_logic lab=vd2}
 C {lab_pin.sym} 1260 -200 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {M2 size} 1420 -210 0 0 0.2 0.2 {}
+T {M2 size, 24 um2} 1420 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -72 0 0 {name=MPD0 l=4u w=2u ng=1 m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u" model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 -102 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -72 0 0 {name=l85 sig_type=std_logic lab=vp0}

@@ -31,10 +31,10 @@ T {common-mode sense} 2080 -120 0 0 0.3 0.3 {}
 T {error amplifier} 3120 -120 0 0 0.3 0.3 {}
 T {common-mode compensation} 4680 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=M4A
-l=4u
-w=2u
+l=8u
+w=4u
 ng=1
-m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+m="1 as=2.4p ad=2.4p ps=9.2u pd=9.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -42,7 +42,7 @@ C {lab_pin.sym} 120 30 0 1 {name=l_M4A_D sig_type=std_logic lab=c4a}
 C {lab_pin.sym} 80 0 0 0 {name=l_M4A_G sig_type=std_logic lab=cmfb_in}
 C {lab_pin.sym} 120 -30 0 1 {name=l_M4A_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 0 0 1 {name=l_M4A_B sig_type=std_logic lab=vdd}
-T {load: vbp unit} 140 48 0 0 0.2 0.2 {}
+T {load: 32 um2 for flicker, CMFB driven} 140 48 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 240 0 0 {name=M3A
 l=2u
 w=8u
@@ -57,10 +57,10 @@ C {lab_pin.sym} 120 210 0 1 {name=l_M3A_S sig_type=std_logic lab=c4a}
 C {lab_pin.sym} 120 240 0 1 {name=l_M3A_B sig_type=std_logic lab=c4a}
 T {cascode: wide, own well, 0.5 V on M4} 140 288 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 480 0 0 {name=M1A
-l=1u
-w=2u
+l=2u
+w=4u
 ng=1
-m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+m="1 as=2.4p ad=2.4p ps=9.2u pd=9.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -68,12 +68,12 @@ C {lab_pin.sym} 120 450 0 1 {name=l_M1A_D sig_type=std_logic lab=outn}
 C {lab_pin.sym} 80 480 0 0 {name=l_M1A_G sig_type=std_logic lab=boost_a_in}
 C {lab_pin.sym} 120 510 0 1 {name=l_M1A_S sig_type=std_logic lab=vd2a}
 C {lab_pin.sym} 120 480 0 1 {name=l_M1A_B sig_type=std_logic lab=vss}
-T {regulated cascode: low VGS} 140 528 0 0 0.2 0.2 {}
+T {regulated cascode: 8 um2 for matching} 140 528 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 720 0 0 {name=M2A
-l=10u
-w=0.6u
+l=20u
+w=1.2u
 ng=1
-m="1 as=0.36p ad=0.36p ps=2.4u pd=2.4u"
+m="1 as=0.72p ad=0.72p ps=3.6u pd=3.6u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -81,7 +81,7 @@ C {lab_pin.sym} 120 690 0 1 {name=l_M2A_D sig_type=std_logic lab=vd2a}
 C {lab_pin.sym} 80 720 0 0 {name=l_M2A_G sig_type=std_logic lab=inp}
 C {lab_pin.sym} 120 750 0 1 {name=l_M2A_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 720 0 1 {name=l_M2A_B sig_type=std_logic lab=vss}
-T {triode pair: W/L of M0} 140 768 0 0 0.2 0.2 {}
+T {triode pair: W/L of M0, 24 um2 for matching} 140 768 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 960 0 0 {name=MG6A
 l=2u
 w=4u
@@ -96,10 +96,10 @@ C {lab_pin.sym} 120 990 0 1 {name=l_MG6A_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 960 0 1 {name=l_MG6A_B sig_type=std_logic lab=vss}
 T {tail: vtn unit, ID2} 140 1008 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 0 0 0 {name=M4B
-l=4u
-w=2u
+l=8u
+w=4u
 ng=1
-m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+m="1 as=2.4p ad=2.4p ps=9.2u pd=9.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -107,7 +107,7 @@ C {lab_pin.sym} 640 30 0 1 {name=l_M4B_D sig_type=std_logic lab=c4b}
 C {lab_pin.sym} 600 0 0 0 {name=l_M4B_G sig_type=std_logic lab=cmfb_in}
 C {lab_pin.sym} 640 -30 0 1 {name=l_M4B_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 0 0 1 {name=l_M4B_B sig_type=std_logic lab=vdd}
-T {load: vbp unit} 660 48 0 0 0.2 0.2 {}
+T {load: 32 um2 for flicker, CMFB driven} 660 48 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 240 0 0 {name=M3B
 l=2u
 w=8u
@@ -122,10 +122,10 @@ C {lab_pin.sym} 640 210 0 1 {name=l_M3B_S sig_type=std_logic lab=c4b}
 C {lab_pin.sym} 640 240 0 1 {name=l_M3B_B sig_type=std_logic lab=c4b}
 T {cascode: wide, own well, 0.5 V on M4} 660 288 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 480 0 0 {name=M1B
-l=1u
-w=2u
+l=2u
+w=4u
 ng=1
-m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+m="1 as=2.4p ad=2.4p ps=9.2u pd=9.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -133,12 +133,12 @@ C {lab_pin.sym} 640 450 0 1 {name=l_M1B_D sig_type=std_logic lab=outp}
 C {lab_pin.sym} 600 480 0 0 {name=l_M1B_G sig_type=std_logic lab=boost_b_in}
 C {lab_pin.sym} 640 510 0 1 {name=l_M1B_S sig_type=std_logic lab=vd2b}
 C {lab_pin.sym} 640 480 0 1 {name=l_M1B_B sig_type=std_logic lab=vss}
-T {regulated cascode: low VGS} 660 528 0 0 0.2 0.2 {}
+T {regulated cascode: 8 um2 for matching} 660 528 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 720 0 0 {name=M2B
-l=10u
-w=0.6u
+l=20u
+w=1.2u
 ng=1
-m="1 as=0.36p ad=0.36p ps=2.4u pd=2.4u"
+m="1 as=0.72p ad=0.72p ps=3.6u pd=3.6u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -146,7 +146,7 @@ C {lab_pin.sym} 640 690 0 1 {name=l_M2B_D sig_type=std_logic lab=vd2b}
 C {lab_pin.sym} 600 720 0 0 {name=l_M2B_G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 640 750 0 1 {name=l_M2B_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 640 720 0 1 {name=l_M2B_B sig_type=std_logic lab=vss}
-T {triode pair: W/L of M0} 660 768 0 0 0.2 0.2 {}
+T {triode pair: W/L of M0, 24 um2 for matching} 660 768 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 960 0 0 {name=MG6B
 l=2u
 w=4u
@@ -162,9 +162,9 @@ C {lab_pin.sym} 640 960 0 1 {name=l_MG6B_B sig_type=std_logic lab=vss}
 T {tail: vtn unit, ID2} 660 1008 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 0 0 0 {name=MBTA
 l=8u
-w=0.5u
+w=2u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -172,12 +172,12 @@ C {lab_pin.sym} 1160 30 0 1 {name=l_MBTA_D sig_type=std_logic lab=bta}
 C {lab_pin.sym} 1120 0 0 0 {name=l_MBTA_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1160 -30 0 1 {name=l_MBTA_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 0 0 1 {name=l_MBTA_B sig_type=std_logic lab=vdd}
-T {tail: about ID2/8} 1180 48 0 0 0.2 0.2 {}
+T {tail: about ID2/2, 4x for booster noise} 1180 48 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 240 0 0 {name=MBOA
-l=4u
-w=2u
+l=8u
+w=8u
 ng=1
-m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -185,12 +185,12 @@ C {lab_pin.sym} 1160 270 0 1 {name=l_MBOA_D sig_type=std_logic lab=boost_a_out}
 C {lab_pin.sym} 1120 240 0 0 {name=l_MBOA_G sig_type=std_logic lab=vd2a}
 C {lab_pin.sym} 1160 210 0 1 {name=l_MBOA_S sig_type=std_logic lab=bta}
 C {lab_pin.sym} 1160 240 0 1 {name=l_MBOA_B sig_type=std_logic lab=vdd}
-T {input: high VSG for headroom, 8 um2 for flicker} 1180 288 0 0 0.2 0.2 {}
+T {input: 64 um2 for flicker and offset} 1180 288 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 480 0 0 {name=MBRA
-l=4u
-w=2u
+l=8u
+w=8u
 ng=1
-m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1160 450 0 1 {name=l_MBRA_S sig_type=std_logic lab=bta}
 C {lab_pin.sym} 1160 480 0 1 {name=l_MBRA_B sig_type=std_logic lab=vdd}
 T {input: matches MBOA} 1180 528 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 720 0 0 {name=MBNA
-l=8u
+l=32u
 w=1u
 ng=1
 m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
@@ -211,9 +211,9 @@ C {lab_pin.sym} 1160 690 0 1 {name=l_MBNA_D sig_type=std_logic lab=bma}
 C {lab_pin.sym} 1120 720 0 0 {name=l_MBNA_G sig_type=std_logic lab=bma}
 C {lab_pin.sym} 1160 750 0 1 {name=l_MBNA_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 720 0 1 {name=l_MBNA_B sig_type=std_logic lab=vss}
-T {mirror diode: long, for low flicker noise} 1180 768 0 0 0.2 0.2 {}
+T {mirror diode: 1/32, low gm for noise} 1180 768 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 960 0 0 {name=MBMA
-l=8u
+l=32u
 w=1u
 ng=1
 m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
@@ -227,9 +227,9 @@ C {lab_pin.sym} 1160 960 0 1 {name=l_MBMA_B sig_type=std_logic lab=vss}
 T {mirror output} 1180 1008 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 0 0 0 {name=MBTB
 l=8u
-w=0.5u
+w=2u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -237,12 +237,12 @@ C {lab_pin.sym} 1680 30 0 1 {name=l_MBTB_D sig_type=std_logic lab=btb}
 C {lab_pin.sym} 1640 0 0 0 {name=l_MBTB_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1680 -30 0 1 {name=l_MBTB_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 0 0 1 {name=l_MBTB_B sig_type=std_logic lab=vdd}
-T {tail: about ID2/8} 1700 48 0 0 0.2 0.2 {}
+T {tail: about ID2/2, 4x for booster noise} 1700 48 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 240 0 0 {name=MBOB
-l=4u
-w=2u
+l=8u
+w=8u
 ng=1
-m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -250,12 +250,12 @@ C {lab_pin.sym} 1680 270 0 1 {name=l_MBOB_D sig_type=std_logic lab=boost_b_out}
 C {lab_pin.sym} 1640 240 0 0 {name=l_MBOB_G sig_type=std_logic lab=vd2b}
 C {lab_pin.sym} 1680 210 0 1 {name=l_MBOB_S sig_type=std_logic lab=btb}
 C {lab_pin.sym} 1680 240 0 1 {name=l_MBOB_B sig_type=std_logic lab=vdd}
-T {input: high VSG for headroom, 8 um2 for flicker} 1700 288 0 0 0.2 0.2 {}
+T {input: 64 um2 for flicker and offset} 1700 288 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 480 0 0 {name=MBRB
-l=4u
-w=2u
+l=8u
+w=8u
 ng=1
-m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -265,7 +265,7 @@ C {lab_pin.sym} 1680 450 0 1 {name=l_MBRB_S sig_type=std_logic lab=btb}
 C {lab_pin.sym} 1680 480 0 1 {name=l_MBRB_B sig_type=std_logic lab=vdd}
 T {input: matches MBOB} 1700 528 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1660 720 0 0 {name=MBNB
-l=8u
+l=32u
 w=1u
 ng=1
 m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
@@ -276,9 +276,9 @@ C {lab_pin.sym} 1680 690 0 1 {name=l_MBNB_D sig_type=std_logic lab=bmb}
 C {lab_pin.sym} 1640 720 0 0 {name=l_MBNB_G sig_type=std_logic lab=bmb}
 C {lab_pin.sym} 1680 750 0 1 {name=l_MBNB_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 720 0 1 {name=l_MBNB_B sig_type=std_logic lab=vss}
-T {mirror diode: long, for low flicker noise} 1700 768 0 0 0.2 0.2 {}
+T {mirror diode: 1/32, low gm for noise} 1700 768 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1660 960 0 0 {name=MBMB
-l=8u
+l=32u
 w=1u
 ng=1
 m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
@@ -292,24 +292,24 @@ C {lab_pin.sym} 1680 960 0 1 {name=l_MBMB_B sig_type=std_logic lab=vss}
 T {mirror output} 1700 1008 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 1200 0 0 {name=CBA
 model=cap_cmim
-w=11.5e-6
-l=11.5e-6
+w=32.66e-6
+l=32.66e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1140 1170 0 0 {name=l_CBA_P sig_type=std_logic lab=boost_a_out}
 C {lab_pin.sym} 1140 1230 0 0 {name=l_CBA_M sig_type=std_logic lab=vss}
-T {booster compensation, 200 fF} 1180 1248 0 0 0.2 0.2 {}
+T {booster compensation, 1.6 pF} 1180 1248 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1660 1200 0 0 {name=CBB
 model=cap_cmim
-w=11.5e-6
-l=11.5e-6
+w=32.66e-6
+l=32.66e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1660 1170 0 0 {name=l_CBB_P sig_type=std_logic lab=boost_b_out}
 C {lab_pin.sym} 1660 1230 0 0 {name=l_CBB_M sig_type=std_logic lab=vss}
-T {booster compensation, 200 fF} 1700 1248 0 0 0.2 0.2 {}
+T {booster compensation, 1.6 pF} 1700 1248 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2180 0 0 0 {name=MFP
 l=2u
 w=2u
@@ -446,10 +446,10 @@ C {lab_pin.sym} 3240 -30 0 1 {name=l_MET_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3240 0 0 1 {name=l_MET_B sig_type=std_logic lab=vdd}
 T {tail: about ID2/4, same as MEP} 3260 48 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3220 240 0 0 {name=MES
-l=2u
-w=4u
+l=4u
+w=8u
 ng=1
-m="1 as=2.4p ad=2.4p ps=9.2u pd=9.2u"
+m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -457,12 +457,12 @@ C {lab_pin.sym} 3240 270 0 1 {name=l_MES_D sig_type=std_logic lab=eas}
 C {lab_pin.sym} 3200 240 0 0 {name=l_MES_G sig_type=std_logic lab=cms}
 C {lab_pin.sym} 3240 210 0 1 {name=l_MES_S sig_type=std_logic lab=eat}
 C {lab_pin.sym} 3240 240 0 1 {name=l_MES_B sig_type=std_logic lab=vdd}
-T {sense input} 3260 288 0 0 0.2 0.2 {}
+T {sense input: 32 um2 for offset} 3260 288 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3220 480 0 0 {name=MER
-l=2u
-w=4u
+l=4u
+w=8u
 ng=1
-m="1 as=2.4p ad=2.4p ps=9.2u pd=9.2u"
+m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -470,7 +470,7 @@ C {lab_pin.sym} 3240 510 0 1 {name=l_MER_D sig_type=std_logic lab=ear}
 C {lab_pin.sym} 3200 480 0 0 {name=l_MER_G sig_type=std_logic lab=cmr}
 C {lab_pin.sym} 3240 450 0 1 {name=l_MER_S sig_type=std_logic lab=eat}
 C {lab_pin.sym} 3240 480 0 1 {name=l_MER_B sig_type=std_logic lab=vdd}
-T {reference input} 3260 528 0 0 0.2 0.2 {}
+T {reference input: matches MES} 3260 528 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3220 720 0 0 {name=MENS
 l=8u
 w=1u
@@ -551,24 +551,24 @@ C {lab_pin.sym} 4280 240 0 1 {name=l_MEPC_B sig_type=std_logic lab=c4e}
 T {cascode: M3 density, same VSD as M4} 4300 288 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4780 0 0 0 {name=CCP
 model=cap_cmim
-w=40e-6
-l=40e-6
+w=56.57e-6
+l=56.57e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 4780 -30 0 0 {name=l_CCP_P sig_type=std_logic lab=outp}
 C {lab_pin.sym} 4780 30 0 0 {name=l_CCP_M sig_type=std_logic lab=vss}
-T {2.4 pF, sets CMFB phase margin} 4820 48 0 0 0.2 0.2 {}
+T {4.8 pF, sets CMFB phase margin with the larger M4} 4820 48 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4780 240 0 0 {name=CCN
 model=cap_cmim
-w=40e-6
-l=40e-6
+w=56.57e-6
+l=56.57e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 4780 210 0 0 {name=l_CCN_P sig_type=std_logic lab=outn}
 C {lab_pin.sym} 4780 270 0 0 {name=l_CCN_M sig_type=std_logic lab=vss}
-T {2.4 pF, sets CMFB phase margin} 4820 288 0 0 0.2 0.2 {}
+T {4.8 pF, sets CMFB phase margin with the larger M4} 4820 288 0 0 0.2 0.2 {}
 T {inp drives side A, which sinks from outn, so a rise of inp - inn pushes current out of outp.} 0 1272 0 0 0.25 0.25 {}
 T {MES takes the sensed common mode (cms) and MER the reference (cmr). Swapping the two nets turns the loop positive.} 3120 1272 0 0 0.25 0.25 {}
-T {CCP and CCN load each output with 2.4 pF to vss for the common-mode loop, so the ladder capacitors must be reduced by it.} 4160 552 0 0 0.25 0.25 {}
+T {CCP and CCN load each output with 4.8 pF to vss for the common-mode loop, so the ladder capacitors must be reduced by it.} 4160 552 0 0 0.25 0.25 {}
