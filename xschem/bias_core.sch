@@ -16,6 +16,7 @@ C {iopin.sym} -200 -140 0 1 {name=p6 lab=vbpc}
 C {iopin.sym} -200 -110 0 1 {name=p7 lab=vbf}
 C {iopin.sym} -200 -80 0 1 {name=p8 lab=vdd}
 C {iopin.sym} -200 -50 0 1 {name=p9 lab=vss}
+C {iopin.sym} -200 -20 0 1 {name=p10 lab=vtr}
 T {Reference and vbf} 140 -320 0 0 0.4 0.4 {}
 T {The reference diode is the vbf line. Its width sets a 1u/4u unit to ID2sat/8.} 140 -270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -140 0 0 {name=MSWI l=0.5u w=2u ng=1 m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u" model=sg13_hv_nmos spiceprefix=X}
@@ -281,3 +282,24 @@ C {lab_pin.sym} 1740 1071 0 0 {name=l167 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1780 1101 0 1 {name=l168 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1780 1071 0 1 {name=l169 sig_type=std_logic lab=vdd}
 T {clamp} 1940 1061 0 0 0.2 0.2 {}
+T {Tail replica} 2800 -320 0 0 0.4 0.4 {}
+T {vtr is one VGS of M2 at ID2sat below vcm, the source voltage that the thesis bias holds in every cell.
+Each cell's drain reference is taken from it, so M2R's follower offsets do not reach VDS.} 2800 -270 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 -120 0 0 {name=M2V l=20u w=1.2u ng=1 m="1 as=0.72p ad=0.72p ps=3.6u pd=3.6u" model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 -150 0 1 {name=l300 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2840 -120 0 0 {name=l301 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2880 -90 0 1 {name=l302 sig_type=std_logic lab=vtr}
+C {lab_pin.sym} 2880 -120 0 1 {name=l303 sig_type=std_logic lab=vss}
+T {follower: M2's size and body bias} 3020 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 20 0 0 {name=MVT l=4u w=7.12u ng=1 m="1 as=4.272p ad=4.272p ps=15.44u pd=15.44u" model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 -10 0 1 {name=l304 sig_type=std_logic lab=vtr}
+C {lab_pin.sym} 2840 20 0 0 {name=l305 sig_type=std_logic lab=vbf}
+C {lab_pin.sym} 2880 50 0 1 {name=l306 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 20 0 1 {name=l307 sig_type=std_logic lab=vss}
+T {ID2sat, copy of MNB} 3020 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 160 0 0 {name=MOFFVTR l=0.5u w=1u ng=1 m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u" model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 130 0 1 {name=l308 sig_type=std_logic lab=vtr}
+C {lab_pin.sym} 2840 160 0 0 {name=l309 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2880 190 0 1 {name=l310 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2880 160 0 1 {name=l311 sig_type=std_logic lab=vss}
+T {clamp} 3020 150 0 0 0.2 0.2 {}

@@ -23,6 +23,7 @@ C {iopin.sym} -300 440 0 0 {name=p15 lab=boost_a_out}
 C {iopin.sym} -300 480 0 0 {name=p16 lab=boost_a_in}
 C {iopin.sym} -300 520 0 0 {name=p17 lab=boost_b_out}
 C {iopin.sym} -300 560 0 0 {name=p18 lab=boost_b_in}
+C {iopin.sym} -300 600 0 0 {name=p19 lab=vtr}
 T {Loop-break pin pairs. The parent joins each pair by wire; benches open them to measure the loop gain.} -300 620 0 0 0.25 0.25 {}
 T {ports} -330 -170 0 0 0.3 0.3 {}
 T {signal path} 0 -120 0 0 0.3 0.3 {}
@@ -195,7 +196,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1160 510 0 1 {name=l_MBRA_D sig_type=std_logic lab=bma}
-C {lab_pin.sym} 1120 480 0 0 {name=l_MBRA_G sig_type=std_logic lab=vd2}
+C {lab_pin.sym} 1120 480 0 0 {name=l_MBRA_G sig_type=std_logic lab=vdl}
 C {lab_pin.sym} 1160 450 0 1 {name=l_MBRA_S sig_type=std_logic lab=bta}
 C {lab_pin.sym} 1160 480 0 1 {name=l_MBRA_B sig_type=std_logic lab=vdd}
 T {input: matches MBOA} 1180 528 0 0 0.2 0.2 {}
@@ -260,7 +261,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1680 510 0 1 {name=l_MBRB_D sig_type=std_logic lab=bmb}
-C {lab_pin.sym} 1640 480 0 0 {name=l_MBRB_G sig_type=std_logic lab=vd2}
+C {lab_pin.sym} 1640 480 0 0 {name=l_MBRB_G sig_type=std_logic lab=vdl}
 C {lab_pin.sym} 1680 450 0 1 {name=l_MBRB_S sig_type=std_logic lab=btb}
 C {lab_pin.sym} 1680 480 0 1 {name=l_MBRB_B sig_type=std_logic lab=vdd}
 T {input: matches MBOB} 1700 528 0 0 0.2 0.2 {}
@@ -572,3 +573,111 @@ T {4.8 pF, sets CMFB phase margin with the larger M4} 4820 288 0 0 0.2 0.2 {}
 T {inp drives side A, which sinks from outn, so a rise of inp - inn pushes current out of outp.} 0 1272 0 0 0.25 0.25 {}
 T {MES takes the sensed common mode (cms) and MER the reference (cmr). Swapping the two nets turns the loop positive.} 3120 1272 0 0 0.25 0.25 {}
 T {CCP and CCN load each output with 4.8 pF to vss for the common-mode loop, so the ladder capacitors must be reduced by it.} 4160 552 0 0 0.25 0.25 {}
+T {drain reference} 5300 -120 0 0 0.4 0.4 {}
+T {The booster reference vdl sits at tail + vd2 - vtr, so that VDS of M2 is set by bias_core and not by the input common mode.
+Its tail input cancels the 2f ripple of the tail from VDS, which halves the third harmonic, and it makes Gm independent of
+each node's common-mode offset. Its own noise moves both drains alike, so it is rejected.} 5300 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 120 0 0 {name=MDT1
+l=8u
+w=1u
+ng=1
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 150 0 1 {name=l_MDT1_D sig_type=std_logic lab=dt1}
+C {lab_pin.sym} 5380 120 0 0 {name=l_MDT1_G sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 5420 90 0 1 {name=l_MDT1_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5420 120 0 1 {name=l_MDT1_B sig_type=std_logic lab=vdd}
+T {tail: copy of MET, 0.2 uA} 5440 168 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 120 0 0 {name=MDT2
+l=8u
+w=1u
+ng=1
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5820 150 0 1 {name=l_MDT2_D sig_type=std_logic lab=dt2}
+C {lab_pin.sym} 5780 120 0 0 {name=l_MDT2_G sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 5820 90 0 1 {name=l_MDT2_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5820 120 0 1 {name=l_MDT2_B sig_type=std_logic lab=vdd}
+T {tail: copy of MET, 0.2 uA} 5840 168 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 360 0 0 {name=MDF
+l=8u
+w=8u
+ng=1
+m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 390 0 1 {name=l_MDF_D sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 5380 360 0 0 {name=l_MDF_G sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 5420 330 0 1 {name=l_MDF_S sig_type=std_logic lab=dt1}
+C {lab_pin.sym} 5420 360 0 1 {name=l_MDF_B sig_type=std_logic lab=vdd}
+T {feedback input: 64 um2 for offset} 5440 408 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 360 0 0 {name=MDP
+l=8u
+w=8u
+ng=1
+m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5620 390 0 1 {name=l_MDP_D sig_type=std_logic lab=dda}
+C {lab_pin.sym} 5580 360 0 0 {name=l_MDP_G sig_type=std_logic lab=vd2}
+C {lab_pin.sym} 5620 330 0 1 {name=l_MDP_S sig_type=std_logic lab=dt1}
+C {lab_pin.sym} 5620 360 0 1 {name=l_MDP_B sig_type=std_logic lab=vdd}
+T {reference input: matches MDF} 5640 408 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 360 0 0 {name=MDS
+l=8u
+w=8u
+ng=1
+m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5820 390 0 1 {name=l_MDS_D sig_type=std_logic lab=dda}
+C {lab_pin.sym} 5780 360 0 0 {name=l_MDS_G sig_type=std_logic lab=tail}
+C {lab_pin.sym} 5820 330 0 1 {name=l_MDS_S sig_type=std_logic lab=dt2}
+C {lab_pin.sym} 5820 360 0 1 {name=l_MDS_B sig_type=std_logic lab=vdd}
+T {tail sense: matches MDF} 5840 408 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 360 0 0 {name=MDR
+l=8u
+w=8u
+ng=1
+m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6020 390 0 1 {name=l_MDR_D sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 5980 360 0 0 {name=l_MDR_G sig_type=std_logic lab=vtr}
+C {lab_pin.sym} 6020 330 0 1 {name=l_MDR_S sig_type=std_logic lab=dt2}
+C {lab_pin.sym} 6020 360 0 1 {name=l_MDR_B sig_type=std_logic lab=vdd}
+T {replica tail: matches MDF} 6040 408 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5600 640 0 0 {name=MDL1
+l=16u
+w=2u
+ng=1
+m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5620 610 0 1 {name=l_MDL1_D sig_type=std_logic lab=dda}
+C {lab_pin.sym} 5580 640 0 0 {name=l_MDL1_G sig_type=std_logic lab=dda}
+C {lab_pin.sym} 5620 670 0 1 {name=l_MDL1_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5620 640 0 1 {name=l_MDL1_B sig_type=std_logic lab=vss}
+T {mirror: long for matching} 5640 688 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 640 0 0 {name=MDL2
+l=16u
+w=2u
+ng=1
+m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5820 610 0 1 {name=l_MDL2_D sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 5780 640 0 0 {name=l_MDL2_G sig_type=std_logic lab=dda}
+C {lab_pin.sym} 5820 670 0 1 {name=l_MDL2_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5820 640 0 1 {name=l_MDL2_B sig_type=std_logic lab=vss}
+T {mirror output: matches MDL1} 5840 688 0 0 0.2 0.2 {}

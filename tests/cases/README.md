@@ -12,3 +12,6 @@ These inputs were written for the project's own tests.
 | rc_ac_truncated.dat | rc_ac.dat without its last line |
 | empty.dat | an empty file |
 | fake_ngspice.py | a stand-in simulator for the command-bench tests, which writes ideal Butterworth responses |
+| noise_summary.txt | hand-written noise summary in the form of ngspice's `print all` of the noise2 plot, with shares of 36 % and 64 % |
+| noise_summary_garbled.txt | noise_summary.txt with one digit of line 6 replaced by the letter O |
+| noise_summary_short.txt | noise_summary.txt with M2B's total halved, so that the generators no longer add to the total |
