@@ -579,9 +579,9 @@ Its tail input cancels the 2f ripple of the tail from VDS, which halves the thir
 each node's common-mode offset. Its own noise moves both drains alike, so it is rejected.} 5300 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5400 120 0 0 {name=MDT1
 l=8u
-w=1u
+w=1.25u
 ng=1
-m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
+m="1 as=0.75p ad=0.75p ps=3.7u pd=3.7u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -589,7 +589,7 @@ C {lab_pin.sym} 5420 150 0 1 {name=l_MDT1_D sig_type=std_logic lab=dt1}
 C {lab_pin.sym} 5380 120 0 0 {name=l_MDT1_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 5420 90 0 1 {name=l_MDT1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5420 120 0 1 {name=l_MDT1_B sig_type=std_logic lab=vdd}
-T {tail: copy of MET, 0.2 uA} 5440 168 0 0 0.2 0.2 {}
+T {tail: 1.25 x MDT2, 0.27 uA} 5440 168 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5800 120 0 0 {name=MDT2
 l=8u
 w=1u
@@ -656,10 +656,10 @@ C {lab_pin.sym} 6020 330 0 1 {name=l_MDR_S sig_type=std_logic lab=dt2}
 C {lab_pin.sym} 6020 360 0 1 {name=l_MDR_B sig_type=std_logic lab=vdd}
 T {replica tail: matches MDF} 6040 408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5600 640 0 0 {name=MDL1
-l=16u
-w=2u
+l=32u
+w=4u
 ng=1
-m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+m="1 as=2.4p ad=2.4p ps=9.2u pd=9.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -667,12 +667,12 @@ C {lab_pin.sym} 5620 610 0 1 {name=l_MDL1_D sig_type=std_logic lab=dda}
 C {lab_pin.sym} 5580 640 0 0 {name=l_MDL1_G sig_type=std_logic lab=dda}
 C {lab_pin.sym} 5620 670 0 1 {name=l_MDL1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5620 640 0 1 {name=l_MDL1_B sig_type=std_logic lab=vss}
-T {mirror: long for matching} 5640 688 0 0 0.2 0.2 {}
+T {mirror: 128 um2, its offset dominated the follower} 5640 688 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5800 640 0 0 {name=MDL2
-l=16u
-w=2u
+l=32u
+w=4u
 ng=1
-m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+m="1 as=2.4p ad=2.4p ps=9.2u pd=9.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
