@@ -15,3 +15,5 @@ These inputs were written for the project's own tests.
 | noise_summary.txt | hand-written noise summary in the form of ngspice's `print all` of the noise2 plot, with shares of 36 % and 64 % |
 | noise_summary_garbled.txt | noise_summary.txt with one digit of line 6 replaced by the letter O |
 | noise_summary_short.txt | noise_summary.txt with M2B's total halved, so that the generators no longer add to the total |
+| values_run.csv | hand-written spec/values.csv in the form that `signoff run` writes, with known worst cases |
+| values_run_garbled.csv | values_run.csv with one value of line 3 broken by the letter x |
