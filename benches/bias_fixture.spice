@@ -20,5 +20,5 @@ vtrim0 trim0 0 {bit0*vdd}
 
 * bias
 xbias iref en vcm vd2 vtn vbp vbpc vbf vdd vss bias_core
-xdac trim4 trim3 trim2 trim1 trim0 en vd2 vbf vdd vss trim_dac
+xdac trim4 trim3 trim2 trim1 trim0 en vd2 vbf vdd vss vcm trim_dac
 cvcm vcm 0 20p

@@ -175,12 +175,46 @@ C {sg13g2_pr/rhigh.sym} 1240 596 0 0 {name=RC w=0.5e-6 l=84e-6 model=rhigh body=
 C {lab_pin.sym} 1240 566 0 1 {name=l100 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1240 626 0 1 {name=l101 sig_type=std_logic lab=vbpc}
 T {about 270k} 1420 586 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 766 0 0 {name=MNB l=4u w=7.12u ng=1 m="1 as=4.272p ad=4.272p ps=15.44u pd=15.44u" model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 736 0 1 {name=l102 sig_type=std_logic lab=vbpc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 766 0 0 {name=MNB l=4u w=7.32u ng=1 m="1 as=4.392p ad=4.392p ps=15.84u pd=15.84u" model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 736 0 1 {name=l102 sig_type=std_logic lab=vnb}
 C {lab_pin.sym} 1220 766 0 0 {name=l103 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 1260 796 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 766 0 1 {name=l105 sig_type=std_logic lab=vss}
-T {ID2sat} 1420 756 0 0 0.2 0.2 {}
+T {ID2sat, cascoded; width holds 17:20 at vds near vbf} 1420 756 0 0 0.2 0.2 {}
+T {MNB cascode} 2220 -320 0 0 0.4 0.4 {}
+T {vbpc follows the supply, and MNB's channel-length modulation moved fc by 2 % from 3.0 to 3.6 V.
+MNBC holds MNB's drain at one vgs above ground. Its gate comes from two diodes rather than vcmr,
+which keeps MNBC saturated at code 31 at 3.0 V on slow cold transistors.} 2220 -270 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 -140 0 0 {name=MNBC l=4u w=7.32u ng=1 m="1 as=4.392p ad=4.392p ps=15.84u pd=15.84u" model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2300 -170 0 1 {name=l170 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 2260 -140 0 0 {name=l171 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2300 -110 0 1 {name=l172 sig_type=std_logic lab=vnb}
+C {lab_pin.sym} 2300 -140 0 1 {name=l173 sig_type=std_logic lab=vss}
+T {cascode, MNB size} 2440 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -12 0 0 {name=MPCAS l=4u w=0.5u ng=1 m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u" model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2300 -42 0 1 {name=l174 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2260 -12 0 0 {name=l175 sig_type=std_logic lab=vpm}
+C {lab_pin.sym} 2300 18 0 1 {name=l176 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2300 -12 0 1 {name=l177 sig_type=std_logic lab=vdd}
+T {ID2sat/8 into the diodes} 2440 -22 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 115 0 0 {name=MNCAS1 l=4u w=0.88u ng=1 m="1 as=0.528p ad=0.528p ps=2.96u pd=2.96u" model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2300 85 0 1 {name=l178 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2260 115 0 0 {name=l179 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2300 145 0 1 {name=l180 sig_type=std_logic lab=vcasm}
+C {lab_pin.sym} 2300 115 0 1 {name=l181 sig_type=std_logic lab=vss}
+T {MNBC current density, same body bias} 2440 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 242 0 0 {name=MNCAS2 l=4u w=0.88u ng=1 m="1 as=0.528p ad=0.528p ps=2.96u pd=2.96u" model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2300 212 0 1 {name=l182 sig_type=std_logic lab=vcasm}
+C {lab_pin.sym} 2260 242 0 0 {name=l183 sig_type=std_logic lab=vcasm}
+C {lab_pin.sym} 2300 272 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2300 242 0 1 {name=l185 sig_type=std_logic lab=vss}
+T {MNB current density} 2440 232 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 369 0 0 {name=MOFFVCAS l=0.5u w=1u ng=1 m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u" model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2300 339 0 1 {name=l186 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2260 369 0 0 {name=l187 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2300 399 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2300 369 0 1 {name=l189 sig_type=std_logic lab=vss}
+T {clamp} 2440 359 0 0 0.2 0.2 {}
 T {vtn} 1180 873 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 993 0 0 {name=M4T l=4u w=2u ng=1 m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u" model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 963 0 1 {name=l106 sig_type=std_logic lab=vdd}

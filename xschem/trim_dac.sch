@@ -16,6 +16,7 @@ C {iopin.sym} -200 -140 0 1 {name=p6 lab=vd2}
 C {iopin.sym} -200 -110 0 1 {name=p7 lab=vbf}
 C {iopin.sym} -200 -80 0 1 {name=p8 lab=vdd}
 C {iopin.sym} -200 -50 0 1 {name=p9 lab=vss}
+C {iopin.sym} -200 -20 0 1 {name=p10 lab=vcm}
 T {Fixed sink} 140 -320 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=MFIX l=4u w=4.45u ng=1 m="1 as=2.67p ad=2.67p ps=10.1u pd=10.1u" model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l0 sig_type=std_logic lab=vd2}
@@ -26,12 +27,21 @@ T {0.6 ID2sat} 380 -210 0 0 0.2 0.2 {}
 T {Unit master} 140 -92 0 0 0.4 0.4 {}
 T {The master carries a copy of the fixed sink, so a unit is 1/34.4 of it and x
 stays 0.06 at code 31. The master width was tuned at tt.} 140 -42 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 88 0 0 {name=MFC l=4u w=4.45u ng=1 m="1 as=2.67p ad=2.67p ps=10.1u pd=10.1u" model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 58 0 1 {name=l4 sig_type=std_logic lab=vpu}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 88 0 0 {name=MFC l=4u w=4.63u ng=1 m="1 as=2.778p ad=2.778p ps=10.46u pd=10.46u" model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 58 0 1 {name=l4 sig_type=std_logic lab=vfc}
 C {lab_pin.sym} 180 88 0 0 {name=l5 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 220 118 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 88 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {MFIX copy} 380 78 0 0 0.2 0.2 {}
+T {MFIX copy, cascoded, width tuned at tt} 380 78 0 0 0.2 0.2 {}
+T {Master cascode} 660 436 0 0 0.4 0.4 {}
+T {vpu follows the supply. Without MFCC the unit current rose 1 % from 3.0 to 3.6 V
+and moved fc by about 0.8 %. vcm is a fixed level here and carries no current into the gate.} 660 486 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 596 0 0 {name=MFCC l=4u w=1u ng=1 m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u" model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 566 0 1 {name=l172 sig_type=std_logic lab=vpu}
+C {lab_pin.sym} 700 596 0 0 {name=l173 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 740 626 0 1 {name=l174 sig_type=std_logic lab=vfc}
+C {lab_pin.sym} 740 596 0 1 {name=l175 sig_type=std_logic lab=vss}
+T {long, so MFC sits near MFIX's vds} 900 586 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 215 0 0 {name=MUM1 l=10u w=9.71u ng=1 m="1 as=5.826p ad=5.826p ps=20.62u pd=20.62u" model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 185 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 215 0 0 {name=l9 sig_type=std_logic lab=vpu}
