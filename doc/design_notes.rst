@@ -182,6 +182,60 @@ and inject there by Tian's method, so that they read the true loop gain with
 the node's load share attached. The layout of gm_cell must bring each pair
 out as two pins and the ladder must join them, in the layout too.
 
+Supply rejection of fc
+----------------------
+
+Gm depends only on the bias currents ID2 and ID0, so fc at a fixed code holds
+against the supply when no mirror that makes them sees a drain voltage that
+follows vdd. MNB in bias_core and MFC in trim_dac are cascoded for this
+(see doc/failures/bias-supply-fc.rst). The row fc_supply bounds the change
+of fc at code 16 from 3.0 to 3.6 V to 1 %. Before is the circuit without
+the cascodes but with the booster drain reference vtr, which had already
+halved the change from about 2.2 %. Run:
+``signoff sim signoff/novagm.toml supply --corner tt,ss_cold,ff_hot,ss_hot,ff_cold``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (%)
+     - After (%)
+     - fc at 3.0 V (kHz)
+     - vcm shift (mV)
+   * - tt
+     - 1.11
+     - 0.12
+     - 10.74
+     - 13.8
+   * - ss_cold
+     - 1.23
+     - 0.09
+     - 11.03
+     - 16.9
+   * - ff_hot
+     - 1.11
+     - 0.23
+     - 10.26
+     - 11.6
+   * - ss_hot
+     - 0.85
+     - 0.11
+     - 7.76
+     - 14.2
+   * - ff_cold
+     - 1.41
+     - 0.15
+     - 14.64
+     - 13.0
+
+The bench steps the supply inside one deck (alterparam vdd, then reset), so
+a mismatch sample holds for both supplies. The fixture drives the trim and
+enable pins from {vdd}, so they follow the step. vcm still moves by about
+23 mV/V, because MNP and MPCM, which set the vcm replica current, are not
+cascoded. MNP can't take a cascode gated from vcm, since its own current
+makes vcm, and the circuit would then have a second operating point with
+no current.
+
 Deviations from the plan
 ------------------------
 
@@ -193,3 +247,130 @@ the PMOS load at 3.0 V. The resistor sets the cells' tail node to about
 
 The power-down complement of en is made by one CMOS inverter inside
 bias_core. It acts only as a switch driver and holds no state.
+
+Crossings
+---------
+
+The block benches were run once, outside CI, at four crossings of the
+ranges that no locked corner covers. The crossings are corners of their own
+configuration, signoff/crossings/crossings.toml, which holds no rows and lies
+outside the folder that CI runs. A corner added to signoff/novagm.toml would
+put every row at it, and ``--at`` can't set the passives, because signoff
+accepts a parameter only where the deck uses it. You run one crossing with,
+for example,
+``signoff sim -j 1 --samples 0 signoff/crossings/crossings.toml gm --corner ss_3v0_cold``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply, temperature
+     - res, cap
+   * - ss_3v0_cold
+     - ss
+     - 3.0 V, -20 C
+     - typ, typ
+   * - ff_3v0_hot
+     - ff
+     - 3.0 V, 85 C
+     - bcs, bcs
+   * - ss_passives_bcs
+     - ss
+     - 3.0 V, -20 C
+     - bcs, bcs
+   * - ff_passives_wcs
+     - ff
+     - 3.6 V, 85 C
+     - wcs, wcs
+
+Every run finished without an ngspice error. The worst value of each bench
+is given, over codes, nodes and shifts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_3v0_cold
+     - ff_3v0_hot
+     - ss_passives_bcs
+     - ff_passives_wcs
+   * - gm: Gm at codes 0, 16, 31 (uS)
+     - 0.588, 1.192, 2.124
+     - 0.459, 0.916, 1.608
+     - 0.588, 1.191, 2.119
+     - 0.463, 0.923, 1.620
+   * - gm: lowest Adc (dB)
+     - 95.5
+     - 92.7
+     - 95.5
+     - 95.9
+   * - headroom: M3 high side (V)
+     - -0.098
+     - 0.190
+     - 0.097
+     - 0.479
+   * - headroom: M4, MG6 (V)
+     - 0.370, 0.243
+     - 0.222, 0.083
+     - 0.283, 0.166
+     - 0.351, 0.203
+   * - headroom: M2 low input triode (V)
+     - 0.011
+     - 0.109
+     - 0.010
+     - 0.109
+   * - vd2_swing: code 31 (mVpp)
+     - 23.9
+     - 9.3
+     - 23.9
+     - 9.6
+   * - input_cm: fc at codes 16, 31 (kHz)
+     - 12.11, 21.42
+     - 10.25, 17.96
+     - 13.41, 23.71
+     - 8.52, 14.90
+   * - input_cm: gain change over -60..+30 mV (dB)
+     - 0.062
+     - 0.043
+     - 0.060
+     - 0.042
+   * - booster: phase margin (deg)
+     - 78.9
+     - 79.0
+     - 77.7
+     - 81.1
+   * - cmfb: phase margin (deg)
+     - 66.2
+     - 58.9
+     - 62.8
+     - 66.8
+
+The only block that fails is the high-side cascode M3 on the slow corners at
+3.0 V. With the output at vcm + 0.29 V and vcm near 1.9 to 2.0 V, M4 and M3
+share about 0.7 V, and M3 leaves saturation by 0.10 V at code 31 of
+ss_3v0_cold. The locked corners show it too (-0.23 V at ss_cold, -0.19 V at
+ss_hot), so the row m3_headroom holds headroom.m3_high_side_margin_v at 0 V
+or more at every corner, and stands in signoff/pending. The M2 triode margin
+at the low input is 0.01 V on the slow crossings and -0.017 V at ff_cold,
+which is the HD3 case of the cold corners. fc stays inside the trim range on
+both passive crossings, so trim_reach_low and trim_reach_high are not at
+risk there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Seconds per crossing
+   * - gm
+     - 11 to 19
+   * - headroom
+     - 5 to 7
+   * - vd2_swing
+     - 14 to 24
+   * - input_cm
+     - 37 to 63
+   * - booster
+     - 6 to 12
+   * - cmfb
+     - 154 to 171
