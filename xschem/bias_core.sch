@@ -183,7 +183,7 @@ C {lab_pin.sym} 1260 796 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 766 0 1 {name=l105 sig_type=std_logic lab=vss}
 T {ID2sat, cascoded; width holds 17:20 at vds near vbf} 1420 756 0 0 0.2 0.2 {}
 T {MNB cascode} 2220 -320 0 0 0.4 0.4 {}
-T {vbpc follows the supply, and MNB's channel-length modulation moved fc by 2 % from 3.0 to 3.6 V.
+T {vbpc follows the supply, and MNB's channel-length modulation moved fc by more than 1 % from 3.0 to 3.6 V.
 MNBC holds MNB's drain at one vgs above ground. Its gate comes from two diodes rather than vcmr,
 which keeps MNBC saturated at code 31 at 3.0 V on slow cold transistors.} 2220 -270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2280 -140 0 0 {name=MNBC l=4u w=7.32u ng=1 m="1 as=4.392p ad=4.392p ps=15.84u pd=15.84u" model=sg13_hv_nmos spiceprefix=X}
