@@ -19,6 +19,6 @@ vtrim1 trim1 0 {bit1*vdd}
 vtrim0 trim0 0 {bit0*vdd}
 
 * bias
-xbias iref en vcm vd2 vtn vbp vbpc vbf vdd vss bias_core
+xbias iref en vcm vd2 vtn vbp vbpc vbf vdd vss enb bias_core
 xdac trim4 trim3 trim2 trim1 trim0 en vd2 vbf vdd vss trim_dac
 cvcm vcm 0 20p

@@ -3,7 +3,7 @@
 
 * one cell on the node 1 share, booster A opened at M1A's gate
 .param probe_v=1 probe_i=0
-xcell vcm vcm outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm boost_out load1 bb bb gm_cell
+xcell vcm vcm outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm boost_out load1 bb bb en enb gm_cell
 cp outp 0 31f
 cn outn 0 31f
 cf outp outn 5.3p

@@ -5,9 +5,9 @@
 * node 1: five cells, four inputs and 60 fF of wire; node 2: three, two and 40 fF;
 * node 3: two cells, two inputs, 30 fF and the 2 pF output load
 .param probe_v1=0 probe_v2=0 probe_v3=0 probe_i1=0 probe_i2=0 probe_i3=0
-xcell1 vcm vcm op1 on1 vd2 vtn vbp vbpc vbf vcm vdd vss cmo1 load1 bao1 bao1 bbo1 bbo1 gm_cell
-xcell2 vcm vcm op2 on2 vd2 vtn vbp vbpc vbf vcm vdd vss cmo2 load2 bao2 bao2 bbo2 bbo2 gm_cell
-xcell3 vcm vcm op3 on3 vd2 vtn vbp vbpc vbf vcm vdd vss cmo3 load3 bao3 bao3 bbo3 bbo3 gm_cell
+xcell1 vcm vcm op1 on1 vd2 vtn vbp vbpc vbf vcm vdd vss cmo1 load1 bao1 bao1 bbo1 bbo1 en enb gm_cell
+xcell2 vcm vcm op2 on2 vd2 vtn vbp vbpc vbf vcm vdd vss cmo2 load2 bao2 bao2 bbo2 bbo2 en enb gm_cell
+xcell3 vcm vcm op3 on3 vd2 vtn vbp vbpc vbf vcm vdd vss cmo3 load3 bao3 bao3 bbo3 bbo3 en enb gm_cell
 cp1 op1 0 31f
 cn1 on1 0 31f
 cf1 op1 on1 5.3p
@@ -17,6 +17,14 @@ cf2 op2 on2 9.5p
 cp3 op3 0 1.04p
 cn3 on3 0 1.04p
 cf3 op3 on3 6.4p
+
+* differential DC path of each node, which the ladder's resistive cells give
+* (Gm about 1 uS). Without it the open cells' differential output has only
+* their output resistance, and the DC operating point does not converge. The
+* loop sees none of it, because the two sides carry equal currents.
+rd1 op1 on1 2.5meg
+rd2 op2 on2 1.5meg
+rd3 op3 on3 2meg
 
 * Tian probes at the M4 gates, one node excited at a time
 vprobe1 load1 cmo1 dc 0 ac {probe_v1}

@@ -7,7 +7,7 @@ vin inn vcm dc 0 ac {-0.5*drive_in}
 vop outp vcm dc 0 ac {0.5*drive_out}
 von outn vcm dc 0 ac {-0.5*drive_out}
 .param drive_in=1 drive_out=0
-xcell inp inn outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm ba ba bb bb gm_cell
+xcell inp inn outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm ba ba bb bb en enb gm_cell
 
 .control
 foreach value 0 16 31

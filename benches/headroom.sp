@@ -6,7 +6,7 @@ vip inp vcm dc 0.25
 vin inn vcm dc -0.25
 vop outp vcm dc 0.29
 von outn vcm dc -0.29
-xcell inp inn outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm ba ba bb bb gm_cell
+xcell inp inn outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm ba ba bb bb en enb gm_cell
 
 .control
 foreach value 16 31

@@ -6,7 +6,7 @@ vip inp vcm dc 0 sin(0 0.25 2k)
 vin inn vcm dc 0 sin(0 -0.25 2k)
 vop outp vcm dc 0
 von outn vcm dc 0
-xcell inp inn outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm ba ba bb bb gm_cell
+xcell inp inn outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm ba ba bb bb en enb gm_cell
 
 .control
 foreach value 0 16 31

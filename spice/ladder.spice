@@ -1,6 +1,6 @@
 * novagm ladder
 
-.subckt ladder inp inn outp outn en vd2 vtn vbp vbpc vbf vcm vdd vss
+.subckt ladder inp inn outp outn en enb vd2 vtn vbp vbpc vbf vcm vdd vss
 
 * capacitor sides in um: Cu = 15.72 pF, less each node's grounded load over two
 .param side1=56.96 side2=63.61 side3=57.47
@@ -8,20 +8,20 @@
 * each cell's loop-break pin pairs are joined here by wire
 
 * node 1: Gin x2, GRs x2, G21
-xgin1 inp inn n1p n1n vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_gin1 cmfb_gin1 boost_a_gin1 boost_a_gin1 boost_b_gin1 boost_b_gin1 gm_cell
-xgin2 inp inn n1p n1n vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_gin2 cmfb_gin2 boost_a_gin2 boost_a_gin2 boost_b_gin2 boost_b_gin2 gm_cell
-xgrs1 n1p n1n n1n n1p vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_grs1 cmfb_grs1 boost_a_grs1 boost_a_grs1 boost_b_grs1 boost_b_grs1 gm_cell
-xgrs2 n1p n1n n1n n1p vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_grs2 cmfb_grs2 boost_a_grs2 boost_a_grs2 boost_b_grs2 boost_b_grs2 gm_cell
-xg21 n2p n2n n1n n1p vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g21 cmfb_g21 boost_a_g21 boost_a_g21 boost_b_g21 boost_b_g21 gm_cell
+xgin1 inp inn n1p n1n vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_gin1 cmfb_gin1 boost_a_gin1 boost_a_gin1 boost_b_gin1 boost_b_gin1 en enb gm_cell
+xgin2 inp inn n1p n1n vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_gin2 cmfb_gin2 boost_a_gin2 boost_a_gin2 boost_b_gin2 boost_b_gin2 en enb gm_cell
+xgrs1 n1p n1n n1n n1p vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_grs1 cmfb_grs1 boost_a_grs1 boost_a_grs1 boost_b_grs1 boost_b_grs1 en enb gm_cell
+xgrs2 n1p n1n n1n n1p vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_grs2 cmfb_grs2 boost_a_grs2 boost_a_grs2 boost_b_grs2 boost_b_grs2 en enb gm_cell
+xg21 n2p n2n n1n n1p vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g21 cmfb_g21 boost_a_g21 boost_a_g21 boost_b_g21 boost_b_g21 en enb gm_cell
 
 * node 2: G12 x2, G32
-xg12a n1p n1n n2p n2n vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g12a cmfb_g12a boost_a_g12a boost_a_g12a boost_b_g12a boost_b_g12a gm_cell
-xg12b n1p n1n n2p n2n vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g12b cmfb_g12b boost_a_g12b boost_a_g12b boost_b_g12b boost_b_g12b gm_cell
-xg32 outp outn n2n n2p vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g32 cmfb_g32 boost_a_g32 boost_a_g32 boost_b_g32 boost_b_g32 gm_cell
+xg12a n1p n1n n2p n2n vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g12a cmfb_g12a boost_a_g12a boost_a_g12a boost_b_g12a boost_b_g12a en enb gm_cell
+xg12b n1p n1n n2p n2n vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g12b cmfb_g12b boost_a_g12b boost_a_g12b boost_b_g12b boost_b_g12b en enb gm_cell
+xg32 outp outn n2n n2p vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g32 cmfb_g32 boost_a_g32 boost_a_g32 boost_b_g32 boost_b_g32 en enb gm_cell
 
 * node 3: G23, GRL
-xg23 n2p n2n outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g23 cmfb_g23 boost_a_g23 boost_a_g23 boost_b_g23 boost_b_g23 gm_cell
-xgrl outp outn outn outp vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_grl cmfb_grl boost_a_grl boost_a_grl boost_b_grl boost_b_grl gm_cell
+xg23 n2p n2n outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g23 cmfb_g23 boost_a_g23 boost_a_g23 boost_b_g23 boost_b_g23 en enb gm_cell
+xgrl outp outn outn outp vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_grl cmfb_grl boost_a_grl boost_a_grl boost_b_grl boost_b_grl en enb gm_cell
 
 * C1 = 2 Cu, as antiparallel cap_cmim pairs so that the bottom plates balance
 xc1a n1p n1n cap_cmim w={side1*1u} l={side1*1u}
@@ -39,13 +39,16 @@ xc2d n2n n2p cap_cmim w={side2*1u} l={side2*1u}
 xc3a outp outn cap_cmim w={side3*1u} l={side3*1u}
 xc3b outn outp cap_cmim w={side3*1u} l={side3*1u}
 
-* node hold in power-down: each node pulled to vdd while en is low
-xhold1p n1p en vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xhold1n n1n en vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xhold2p n2p en vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xhold2n n2n en vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xhold3p outp en vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xhold3n outn en vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
+* node hold in power-down: each node pulled to vss while en is low
+* The cells then wake up from vss, where M4 lifts the nodes at twice its bias
+* current. From vdd the tail current alone would have to pull them down, which
+* takes over 15 us at ff_hot.
+xhold1p n1p enb vss vss sg13_hv_nmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xhold1n n1n enb vss vss sg13_hv_nmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xhold2p n2p enb vss vss sg13_hv_nmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xhold2n n2n enb vss vss sg13_hv_nmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xhold3p outp enb vss vss sg13_hv_nmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
+xhold3n outn enb vss vss sg13_hv_nmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
 * estimated wire loads: routes of about 600, 400 and 300 um per node side
 xw1p n1p vss cparasitic c=60f

@@ -3,9 +3,9 @@
 .subckt novagm vdd vss inp inn outp outn vcm iref en trim4 trim3 trim2 trim1 trim0
 
 * bias, trim and filter
-xbias iref en vcm vd2 vtn vbp vbpc vbf vdd vss bias_core
+xbias iref en vcm vd2 vtn vbp vbpc vbf vdd vss enb bias_core
 xdac trim4 trim3 trim2 trim1 trim0 en vd2 vbf vdd vss trim_dac
-xladder inp inn outp outn en vd2 vtn vbp vbpc vbf vcm vdd vss ladder
+xladder inp inn outp outn en enb vd2 vtn vbp vbpc vbf vcm vdd vss ladder
 
 * estimated wire loads: each bias line runs past ten cells, about 1 mm
 xwvcm vcm vss cparasitic c=100f

@@ -281,3 +281,44 @@ C {lab_pin.sym} 1740 1071 0 0 {name=l167 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1780 1101 0 1 {name=l168 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1780 1071 0 1 {name=l169 sig_type=std_logic lab=vdd}
 T {clamp} 1940 1061 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -20 0 1 {name=p10 lab=enb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1198 0 0 {name=MOFFVBPA
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 1228 0 1 {name=l_MOFFVBPA_D sig_type=std_logic lab=vbpa}
+C {lab_pin.sym} 1740 1198 0 0 {name=l_MOFFVBPA_G sig_type=std_logic lab=en}
+C {lab_pin.sym} 1780 1168 0 1 {name=l_MOFFVBPA_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 1198 0 1 {name=l_MOFFVBPA_B sig_type=std_logic lab=vdd}
+T {clamp, M4R/M3R midpoint} 1800 1246 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1325 0 0 {name=MOFFVTNA
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 1355 0 1 {name=l_MOFFVTNA_D sig_type=std_logic lab=vtna}
+C {lab_pin.sym} 1740 1325 0 0 {name=l_MOFFVTNA_G sig_type=std_logic lab=en}
+C {lab_pin.sym} 1780 1295 0 1 {name=l_MOFFVTNA_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 1325 0 1 {name=l_MOFFVTNA_B sig_type=std_logic lab=vdd}
+T {clamp, M4T/M3T midpoint} 1800 1373 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1452 0 0 {name=MOFFVCMC
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 1482 0 1 {name=l_MOFFVCMC_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1740 1452 0 0 {name=l_MOFFVCMC_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1780 1422 0 1 {name=l_MOFFVCMC_S sig_type=std_logic lab=vcmc}
+C {lab_pin.sym} 1780 1452 0 1 {name=l_MOFFVCMC_B sig_type=std_logic lab=vss}
+T {clamp, kick comparator tail} 1800 1500 0 0 0.2 0.2 {}
+T {enb is brought out for the gm_cell clamps.} 1700 1580 0 0 0.25 0.25 {}

@@ -390,7 +390,7 @@ C {lab_pin.sym} 2200 1200 0 1 {name=l_MFBR_B sig_type=std_logic lab=vss}
 T {vbf unit, IBF} 2220 1248 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2700 0 0 0 {name=RP
 w=0.5e-6
-l=1700e-6
+l=850e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -399,10 +399,10 @@ m=1
 }
 C {lab_pin.sym} 2700 -30 0 0 {name=l_RP_P sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2700 30 0 0 {name=l_RP_M sig_type=std_logic lab=cms}
-T {5 MOhm: divider current well below IBF} 2740 48 0 0 0.2 0.2 {}
+T {2.3 MOhm: sense lag of the divider under 1.5 us, current well below IBF} 2740 48 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2700 240 0 0 {name=RN
 w=0.5e-6
-l=1700e-6
+l=850e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -411,7 +411,7 @@ m=1
 }
 C {lab_pin.sym} 2700 210 0 0 {name=l_RN_P sig_type=std_logic lab=fn}
 C {lab_pin.sym} 2700 270 0 0 {name=l_RN_M sig_type=std_logic lab=cms}
-T {5 MOhm: divider current well below IBF} 2740 288 0 0 0.2 0.2 {}
+T {2.3 MOhm: sense lag of the divider under 1.5 us, current well below IBF} 2740 288 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 480 0 0 {name=CFP
 model=cap_cmim
 w=16e-6
@@ -572,3 +572,112 @@ T {4.8 pF, sets CMFB phase margin with the larger M4} 4820 288 0 0 0.2 0.2 {}
 T {inp drives side A, which sinks from outn, so a rise of inp - inn pushes current out of outp.} 0 1272 0 0 0.25 0.25 {}
 T {MES takes the sensed common mode (cms) and MER the reference (cmr). Swapping the two nets turns the loop positive.} 3120 1272 0 0 0.25 0.25 {}
 T {CCP and CCN load each output with 4.8 pF to vss for the common-mode loop, so the ladder capacitors must be reduced by it.} 4160 552 0 0 0.25 0.25 {}
+C {iopin.sym} -300 680 0 0 {name=p19 lab=en}
+C {iopin.sym} -300 720 0 0 {name=p20 lab=enb}
+T {power-down clamps} 5720 -120 0 0 0.3 0.3 {}
+T {Minimum switches, off while en is high. The ladder holds the outputs at vss in power-down, so the signal path and boosters
+go to vss too and no clamp carries current. The M4 gates are held low, so M4 starts fully on and lifts the outputs at wake-up.} 5720 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5820 120 0 0 {name=MPDBA
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5840 150 0 1 {name=l_MPDBA_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5800 120 0 0 {name=l_MPDBA_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 5840 90 0 1 {name=l_MPDBA_D sig_type=std_logic lab=boost_a_out}
+C {lab_pin.sym} 5840 120 0 1 {name=l_MPDBA_B sig_type=std_logic lab=vss}
+T {booster A output, M1A off} 5860 168 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5820 240 0 0 {name=MPDBB
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5840 270 0 1 {name=l_MPDBB_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5800 240 0 0 {name=l_MPDBB_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 5840 210 0 1 {name=l_MPDBB_D sig_type=std_logic lab=boost_b_out}
+C {lab_pin.sym} 5840 240 0 1 {name=l_MPDBB_B sig_type=std_logic lab=vss}
+T {booster B output, M1B off} 5860 288 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5820 360 0 0 {name=MPDVA
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5840 390 0 1 {name=l_MPDVA_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5800 360 0 0 {name=l_MPDVA_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 5840 330 0 1 {name=l_MPDVA_D sig_type=std_logic lab=vd2a}
+C {lab_pin.sym} 5840 360 0 1 {name=l_MPDVA_B sig_type=std_logic lab=vss}
+T {M2A drain, open when M1A and M2A are off} 5860 408 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5820 480 0 0 {name=MPDVB
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5840 510 0 1 {name=l_MPDVB_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5800 480 0 0 {name=l_MPDVB_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 5840 450 0 1 {name=l_MPDVB_D sig_type=std_logic lab=vd2b}
+C {lab_pin.sym} 5840 480 0 1 {name=l_MPDVB_B sig_type=std_logic lab=vss}
+T {M2B drain} 5860 528 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5820 600 0 0 {name=MPDT
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5840 630 0 1 {name=l_MPDT_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5800 600 0 0 {name=l_MPDT_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 5840 570 0 1 {name=l_MPDT_D sig_type=std_logic lab=tail}
+C {lab_pin.sym} 5840 600 0 1 {name=l_MPDT_B sig_type=std_logic lab=vss}
+T {tail, open when the inputs are low} 5860 648 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5820 720 0 0 {name=MPDS
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5840 750 0 1 {name=l_MPDS_D sig_type=std_logic lab=cms}
+C {lab_pin.sym} 5800 720 0 0 {name=l_MPDS_G sig_type=std_logic lab=en}
+C {lab_pin.sym} 5840 690 0 1 {name=l_MPDS_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5840 720 0 1 {name=l_MPDS_B sig_type=std_logic lab=vdd}
+T {sense divider, fp and fn through RP and RN} 5860 768 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5820 840 0 0 {name=MPDR
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5840 870 0 1 {name=l_MPDR_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5800 840 0 0 {name=l_MPDR_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 5840 810 0 1 {name=l_MPDR_D sig_type=std_logic lab=cmr}
+C {lab_pin.sym} 5840 840 0 1 {name=l_MPDR_B sig_type=std_logic lab=vss}
+T {reference follower output} 5860 888 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5820 960 0 0 {name=MPDC
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5840 990 0 1 {name=l_MPDC_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5800 960 0 0 {name=l_MPDC_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 5840 930 0 1 {name=l_MPDC_D sig_type=std_logic lab=cmfb_out}
+C {lab_pin.sym} 5840 960 0 1 {name=l_MPDC_B sig_type=std_logic lab=vss}
+T {M4 gates low, c4a, c4b and c4e at vdd} 5860 1008 0 0 0.2 0.2 {}
