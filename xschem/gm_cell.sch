@@ -23,6 +23,7 @@ C {iopin.sym} -300 440 0 0 {name=p15 lab=boost_a_out}
 C {iopin.sym} -300 480 0 0 {name=p16 lab=boost_a_in}
 C {iopin.sym} -300 520 0 0 {name=p17 lab=boost_b_out}
 C {iopin.sym} -300 560 0 0 {name=p18 lab=boost_b_in}
+C {iopin.sym} -300 600 0 0 {name=p19 lab=vtr}
 T {Loop-break pin pairs. The parent joins each pair by wire; benches open them to measure the loop gain.} -300 620 0 0 0.25 0.25 {}
 T {ports} -330 -170 0 0 0.3 0.3 {}
 T {signal path} 0 -120 0 0 0.3 0.3 {}
@@ -195,7 +196,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1160 510 0 1 {name=l_MBRA_D sig_type=std_logic lab=bma}
-C {lab_pin.sym} 1120 480 0 0 {name=l_MBRA_G sig_type=std_logic lab=vd2}
+C {lab_pin.sym} 1120 480 0 0 {name=l_MBRA_G sig_type=std_logic lab=vdl}
 C {lab_pin.sym} 1160 450 0 1 {name=l_MBRA_S sig_type=std_logic lab=bta}
 C {lab_pin.sym} 1160 480 0 1 {name=l_MBRA_B sig_type=std_logic lab=vdd}
 T {input: matches MBOA} 1180 528 0 0 0.2 0.2 {}
@@ -260,7 +261,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1680 510 0 1 {name=l_MBRB_D sig_type=std_logic lab=bmb}
-C {lab_pin.sym} 1640 480 0 0 {name=l_MBRB_G sig_type=std_logic lab=vd2}
+C {lab_pin.sym} 1640 480 0 0 {name=l_MBRB_G sig_type=std_logic lab=vdl}
 C {lab_pin.sym} 1680 450 0 1 {name=l_MBRB_S sig_type=std_logic lab=btb}
 C {lab_pin.sym} 1680 480 0 1 {name=l_MBRB_B sig_type=std_logic lab=vdd}
 T {input: matches MBOB} 1700 528 0 0 0.2 0.2 {}
@@ -572,12 +573,121 @@ T {4.8 pF, sets CMFB phase margin with the larger M4} 4820 288 0 0 0.2 0.2 {}
 T {inp drives side A, which sinks from outn, so a rise of inp - inn pushes current out of outp.} 0 1272 0 0 0.25 0.25 {}
 T {MES takes the sensed common mode (cms) and MER the reference (cmr). Swapping the two nets turns the loop positive.} 3120 1272 0 0 0.25 0.25 {}
 T {CCP and CCN load each output with 4.8 pF to vss for the common-mode loop, so the ladder capacitors must be reduced by it.} 4160 552 0 0 0.25 0.25 {}
-C {iopin.sym} -300 680 0 0 {name=p19 lab=en}
-C {iopin.sym} -300 720 0 0 {name=p20 lab=enb}
-T {power-down clamps} 5720 -120 0 0 0.3 0.3 {}
-T {Minimum switches, off while en is high. The ladder holds the outputs at vss in power-down, so the signal path and boosters
-go to vss too and no clamp carries current. The M4 gates are held low, so M4 starts fully on and lifts the outputs at wake-up.} 5720 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5820 120 0 0 {name=MPDBA
+T {drain reference} 5300 -120 0 0 0.4 0.4 {}
+T {The booster reference vdl sits at tail + vd2 - vtr, so that VDS of M2 is set by bias_core and not by the input common mode.
+Its tail input cancels the 2f ripple of the tail from VDS, which halves the third harmonic, and it makes Gm independent of
+each node's common-mode offset. Its own noise moves both drains alike, so it is rejected.} 5300 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 120 0 0 {name=MDT1
+l=8u
+w=1u
+ng=1
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 150 0 1 {name=l_MDT1_D sig_type=std_logic lab=dt1}
+C {lab_pin.sym} 5380 120 0 0 {name=l_MDT1_G sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 5420 90 0 1 {name=l_MDT1_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5420 120 0 1 {name=l_MDT1_B sig_type=std_logic lab=vdd}
+T {tail: copy of MET, 0.2 uA} 5440 168 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 120 0 0 {name=MDT2
+l=8u
+w=1u
+ng=1
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5820 150 0 1 {name=l_MDT2_D sig_type=std_logic lab=dt2}
+C {lab_pin.sym} 5780 120 0 0 {name=l_MDT2_G sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 5820 90 0 1 {name=l_MDT2_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5820 120 0 1 {name=l_MDT2_B sig_type=std_logic lab=vdd}
+T {tail: copy of MET, 0.2 uA} 5840 168 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 360 0 0 {name=MDF
+l=8u
+w=8u
+ng=1
+m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 390 0 1 {name=l_MDF_D sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 5380 360 0 0 {name=l_MDF_G sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 5420 330 0 1 {name=l_MDF_S sig_type=std_logic lab=dt1}
+C {lab_pin.sym} 5420 360 0 1 {name=l_MDF_B sig_type=std_logic lab=vdd}
+T {feedback input: 64 um2 for offset} 5440 408 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 360 0 0 {name=MDP
+l=8u
+w=8u
+ng=1
+m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5620 390 0 1 {name=l_MDP_D sig_type=std_logic lab=dda}
+C {lab_pin.sym} 5580 360 0 0 {name=l_MDP_G sig_type=std_logic lab=vd2}
+C {lab_pin.sym} 5620 330 0 1 {name=l_MDP_S sig_type=std_logic lab=dt1}
+C {lab_pin.sym} 5620 360 0 1 {name=l_MDP_B sig_type=std_logic lab=vdd}
+T {reference input: matches MDF} 5640 408 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 360 0 0 {name=MDS
+l=8u
+w=8u
+ng=1
+m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5820 390 0 1 {name=l_MDS_D sig_type=std_logic lab=dda}
+C {lab_pin.sym} 5780 360 0 0 {name=l_MDS_G sig_type=std_logic lab=tail}
+C {lab_pin.sym} 5820 330 0 1 {name=l_MDS_S sig_type=std_logic lab=dt2}
+C {lab_pin.sym} 5820 360 0 1 {name=l_MDS_B sig_type=std_logic lab=vdd}
+T {tail sense: matches MDF} 5840 408 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 360 0 0 {name=MDR
+l=8u
+w=8u
+ng=1
+m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6020 390 0 1 {name=l_MDR_D sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 5980 360 0 0 {name=l_MDR_G sig_type=std_logic lab=vtr}
+C {lab_pin.sym} 6020 330 0 1 {name=l_MDR_S sig_type=std_logic lab=dt2}
+C {lab_pin.sym} 6020 360 0 1 {name=l_MDR_B sig_type=std_logic lab=vdd}
+T {replica tail: matches MDF} 6040 408 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5600 640 0 0 {name=MDL1
+l=16u
+w=2u
+ng=1
+m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5620 610 0 1 {name=l_MDL1_D sig_type=std_logic lab=dda}
+C {lab_pin.sym} 5580 640 0 0 {name=l_MDL1_G sig_type=std_logic lab=dda}
+C {lab_pin.sym} 5620 670 0 1 {name=l_MDL1_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5620 640 0 1 {name=l_MDL1_B sig_type=std_logic lab=vss}
+T {mirror: long for matching} 5640 688 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 640 0 0 {name=MDL2
+l=16u
+w=2u
+ng=1
+m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5820 610 0 1 {name=l_MDL2_D sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 5780 640 0 0 {name=l_MDL2_G sig_type=std_logic lab=dda}
+C {lab_pin.sym} 5820 670 0 1 {name=l_MDL2_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5820 640 0 1 {name=l_MDL2_B sig_type=std_logic lab=vss}
+T {mirror output: matches MDL1} 5840 688 0 0 0.2 0.2 {}
+C {iopin.sym} -300 640 0 0 {name=p20 lab=en}
+C {iopin.sym} -300 680 0 0 {name=p21 lab=enb}
+T {power-down clamps} 6400 -120 0 0 0.3 0.3 {}
+T {Minimum switches, off while en is high. The ladder holds the outputs at vss in power-down, so the signal path, boosters
+and booster reference go to vss too and no clamp carries current. The M4 gates are held low, so M4 starts fully on and lifts
+the outputs at wake-up.} 6400 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 120 0 0 {name=MPDBA
 l=0.5u
 w=0.5u
 ng=1
@@ -585,12 +695,12 @@ m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5840 150 0 1 {name=l_MPDBA_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5800 120 0 0 {name=l_MPDBA_G sig_type=std_logic lab=enb}
-C {lab_pin.sym} 5840 90 0 1 {name=l_MPDBA_D sig_type=std_logic lab=boost_a_out}
-C {lab_pin.sym} 5840 120 0 1 {name=l_MPDBA_B sig_type=std_logic lab=vss}
-T {booster A output, M1A off} 5860 168 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5820 240 0 0 {name=MPDBB
+C {lab_pin.sym} 6520 150 0 1 {name=l_MPDBA_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 120 0 0 {name=l_MPDBA_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 90 0 1 {name=l_MPDBA_D sig_type=std_logic lab=boost_a_out}
+C {lab_pin.sym} 6520 120 0 1 {name=l_MPDBA_B sig_type=std_logic lab=vss}
+T {booster A output, M1A off} 6540 168 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 240 0 0 {name=MPDBB
 l=0.5u
 w=0.5u
 ng=1
@@ -598,12 +708,12 @@ m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5840 270 0 1 {name=l_MPDBB_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5800 240 0 0 {name=l_MPDBB_G sig_type=std_logic lab=enb}
-C {lab_pin.sym} 5840 210 0 1 {name=l_MPDBB_D sig_type=std_logic lab=boost_b_out}
-C {lab_pin.sym} 5840 240 0 1 {name=l_MPDBB_B sig_type=std_logic lab=vss}
-T {booster B output, M1B off} 5860 288 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5820 360 0 0 {name=MPDVA
+C {lab_pin.sym} 6520 270 0 1 {name=l_MPDBB_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 240 0 0 {name=l_MPDBB_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 210 0 1 {name=l_MPDBB_D sig_type=std_logic lab=boost_b_out}
+C {lab_pin.sym} 6520 240 0 1 {name=l_MPDBB_B sig_type=std_logic lab=vss}
+T {booster B output, M1B off} 6540 288 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 360 0 0 {name=MPDVA
 l=0.5u
 w=0.5u
 ng=1
@@ -611,12 +721,12 @@ m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5840 390 0 1 {name=l_MPDVA_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5800 360 0 0 {name=l_MPDVA_G sig_type=std_logic lab=enb}
-C {lab_pin.sym} 5840 330 0 1 {name=l_MPDVA_D sig_type=std_logic lab=vd2a}
-C {lab_pin.sym} 5840 360 0 1 {name=l_MPDVA_B sig_type=std_logic lab=vss}
-T {M2A drain, open when M1A and M2A are off} 5860 408 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5820 480 0 0 {name=MPDVB
+C {lab_pin.sym} 6520 390 0 1 {name=l_MPDVA_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 360 0 0 {name=l_MPDVA_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 330 0 1 {name=l_MPDVA_D sig_type=std_logic lab=vd2a}
+C {lab_pin.sym} 6520 360 0 1 {name=l_MPDVA_B sig_type=std_logic lab=vss}
+T {M2A drain, open when M1A and M2A are off} 6540 408 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 480 0 0 {name=MPDVB
 l=0.5u
 w=0.5u
 ng=1
@@ -624,12 +734,12 @@ m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5840 510 0 1 {name=l_MPDVB_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5800 480 0 0 {name=l_MPDVB_G sig_type=std_logic lab=enb}
-C {lab_pin.sym} 5840 450 0 1 {name=l_MPDVB_D sig_type=std_logic lab=vd2b}
-C {lab_pin.sym} 5840 480 0 1 {name=l_MPDVB_B sig_type=std_logic lab=vss}
-T {M2B drain} 5860 528 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5820 600 0 0 {name=MPDT
+C {lab_pin.sym} 6520 510 0 1 {name=l_MPDVB_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 480 0 0 {name=l_MPDVB_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 450 0 1 {name=l_MPDVB_D sig_type=std_logic lab=vd2b}
+C {lab_pin.sym} 6520 480 0 1 {name=l_MPDVB_B sig_type=std_logic lab=vss}
+T {M2B drain} 6540 528 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 600 0 0 {name=MPDT
 l=0.5u
 w=0.5u
 ng=1
@@ -637,12 +747,12 @@ m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5840 630 0 1 {name=l_MPDT_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5800 600 0 0 {name=l_MPDT_G sig_type=std_logic lab=enb}
-C {lab_pin.sym} 5840 570 0 1 {name=l_MPDT_D sig_type=std_logic lab=tail}
-C {lab_pin.sym} 5840 600 0 1 {name=l_MPDT_B sig_type=std_logic lab=vss}
-T {tail, open when the inputs are low} 5860 648 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5820 720 0 0 {name=MPDS
+C {lab_pin.sym} 6520 630 0 1 {name=l_MPDT_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 600 0 0 {name=l_MPDT_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 570 0 1 {name=l_MPDT_D sig_type=std_logic lab=tail}
+C {lab_pin.sym} 6520 600 0 1 {name=l_MPDT_B sig_type=std_logic lab=vss}
+T {tail, open when the inputs are low} 6540 648 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6500 720 0 0 {name=MPDS
 l=0.5u
 w=0.5u
 ng=1
@@ -650,12 +760,12 @@ m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5840 750 0 1 {name=l_MPDS_D sig_type=std_logic lab=cms}
-C {lab_pin.sym} 5800 720 0 0 {name=l_MPDS_G sig_type=std_logic lab=en}
-C {lab_pin.sym} 5840 690 0 1 {name=l_MPDS_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 5840 720 0 1 {name=l_MPDS_B sig_type=std_logic lab=vdd}
-T {sense divider, fp and fn through RP and RN} 5860 768 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5820 840 0 0 {name=MPDR
+C {lab_pin.sym} 6520 750 0 1 {name=l_MPDS_D sig_type=std_logic lab=cms}
+C {lab_pin.sym} 6480 720 0 0 {name=l_MPDS_G sig_type=std_logic lab=en}
+C {lab_pin.sym} 6520 690 0 1 {name=l_MPDS_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6520 720 0 1 {name=l_MPDS_B sig_type=std_logic lab=vdd}
+T {sense divider, fp and fn through RP and RN} 6540 768 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 840 0 0 {name=MPDR
 l=0.5u
 w=0.5u
 ng=1
@@ -663,12 +773,12 @@ m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5840 870 0 1 {name=l_MPDR_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5800 840 0 0 {name=l_MPDR_G sig_type=std_logic lab=enb}
-C {lab_pin.sym} 5840 810 0 1 {name=l_MPDR_D sig_type=std_logic lab=cmr}
-C {lab_pin.sym} 5840 840 0 1 {name=l_MPDR_B sig_type=std_logic lab=vss}
-T {reference follower output} 5860 888 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5820 960 0 0 {name=MPDC
+C {lab_pin.sym} 6520 870 0 1 {name=l_MPDR_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 840 0 0 {name=l_MPDR_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 810 0 1 {name=l_MPDR_D sig_type=std_logic lab=cmr}
+C {lab_pin.sym} 6520 840 0 1 {name=l_MPDR_B sig_type=std_logic lab=vss}
+T {reference follower output} 6540 888 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 960 0 0 {name=MPDC
 l=0.5u
 w=0.5u
 ng=1
@@ -676,8 +786,47 @@ m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5840 990 0 1 {name=l_MPDC_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5800 960 0 0 {name=l_MPDC_G sig_type=std_logic lab=enb}
-C {lab_pin.sym} 5840 930 0 1 {name=l_MPDC_D sig_type=std_logic lab=cmfb_out}
-C {lab_pin.sym} 5840 960 0 1 {name=l_MPDC_B sig_type=std_logic lab=vss}
-T {M4 gates low, c4a, c4b and c4e at vdd} 5860 1008 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6520 990 0 1 {name=l_MPDC_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 960 0 0 {name=l_MPDC_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 930 0 1 {name=l_MPDC_D sig_type=std_logic lab=cmfb_out}
+C {lab_pin.sym} 6520 960 0 1 {name=l_MPDC_B sig_type=std_logic lab=vss}
+T {M4 gates low, c4a, c4b and c4e at vdd} 6540 1008 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 1080 0 0 {name=MPDL
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 1110 0 1 {name=l_MPDL_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 1080 0 0 {name=l_MPDL_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 1050 0 1 {name=l_MPDL_D sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 6520 1080 0 1 {name=l_MPDL_B sig_type=std_logic lab=vss}
+T {booster reference} 6540 1128 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 1200 0 0 {name=MPDF
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 1230 0 1 {name=l_MPDF_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 1200 0 0 {name=l_MPDF_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 1170 0 1 {name=l_MPDF_D sig_type=std_logic lab=dt1}
+C {lab_pin.sym} 6520 1200 0 1 {name=l_MPDF_B sig_type=std_logic lab=vss}
+T {follower tail 1} 6540 1248 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 1320 0 0 {name=MPDG
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 1350 0 1 {name=l_MPDG_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 1320 0 0 {name=l_MPDG_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 1290 0 1 {name=l_MPDG_D sig_type=std_logic lab=dt2}
+C {lab_pin.sym} 6520 1320 0 1 {name=l_MPDG_B sig_type=std_logic lab=vss}
+T {follower tail 2} 6540 1368 0 0 0.2 0.2 {}
