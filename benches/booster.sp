@@ -8,6 +8,10 @@ cp outp 0 31f
 cn outn 0 31f
 cf outp outn 5.3p
 
+* differential DC path of the node 1 share, as in the cmfb bench, so that the
+* open cell has a DC operating point
+rd outp outn 2.5meg
+
 * Tian probe
 vprobe1 load1 boost_out dc 0 ac {probe_v}
 iprobe1 0 load1 dc 0 ac {probe_i}

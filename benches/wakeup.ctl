@@ -27,6 +27,7 @@ let c4b_error = abs(v(xdut.xladder.xgin1.c4b) - ($c4b_high)) / ($c4b_band)
 let bta_error = abs(v(xdut.xladder.xgin1.bta) - ($bta_high)) / ($bta_band)
 let btb_error = abs(v(xdut.xladder.xgin1.btb) - ($btb_high)) / ($btb_band)
 let cmr_error = abs(v(xdut.xladder.xgin1.cmr) - ($cmr_high)) / ($cmr_band)
+let vdl_error = abs(v(xdut.xladder.xgin1.vdl) - ($vdl_high)) / ($vdl_band)
 meas tran t_tail when tail_error=1 cross=last
 meas tran t_vd2a when vd2a_error=1 cross=last
 meas tran t_vd2b when vd2b_error=1 cross=last
@@ -35,9 +36,10 @@ meas tran t_c4b when c4b_error=1 cross=last
 meas tran t_bta when bta_error=1 cross=last
 meas tran t_btb when btb_error=1 cross=last
 meas tran t_cmr when cmr_error=1 cross=last
+meas tran t_vdl when vdl_error=1 cross=last
 
 * latest exit
-let t_last = max(max(max(max(max(max(max(max(max(max(max(max(max(max(t_cm, t_cm1), t_cm2), t_vcm), t_id0), t_replica), t_supply), t_tail), t_vd2a), t_vd2b), t_c4a), t_c4b), t_bta), t_btb), t_cmr)
+let t_last = max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(t_cm, t_cm1), t_cm2), t_vcm), t_id0), t_replica), t_supply), t_tail), t_vd2a), t_vd2b), t_c4a), t_c4b), t_bta), t_btb), t_cmr), t_vdl)
 let t_wake_us = (t_last - $enable_time) * 1e6
 echo "t_wake_us = $&t_wake_us"
 if t_cm = t_last
@@ -84,4 +86,7 @@ if t_btb = t_last
 end
 if t_cmr = t_last
   echo "last band to settle: cmr"
+end
+if t_vdl = t_last
+  echo "last band to settle: vdl"
 end

@@ -30,6 +30,8 @@ let btb = v(xdut.xladder.xgin1.btb)
 set btb_high = "$&btb"
 let cmr = v(xdut.xladder.xgin1.cmr)
 set cmr_high = "$&cmr"
+let vdl = v(xdut.xladder.xgin1.vdl)
+set vdl_high = "$&vdl"
 
 * net bands: the shift of each net when every bias current is 2 % higher
 alterparam iref_scale = 1.02
@@ -67,5 +69,9 @@ let cmr_band = abs(v(xdut.xladder.xgin1.cmr) - ($cmr_high))
 set cmr_band = "$&cmr_band"
 let cmr_band_mv = cmr_band * 1e3
 echo "cmr_band_mv = $&cmr_band_mv"
+let vdl_band = abs(v(xdut.xladder.xgin1.vdl) - ($vdl_high))
+set vdl_band = "$&vdl_band"
+let vdl_band_mv = vdl_band * 1e3
+echo "vdl_band_mv = $&vdl_band_mv"
 alterparam iref_scale = 1
 reset
