@@ -10,3 +10,7 @@ Every simulation now runs with a 10 Tohm shunt from each node to ground
 (rshunt), which defines those nodes. It adds a few pA to the supply current,
 against a power-down limit of 200 nA. A cell that holds its sense nodes in
 power-down by itself is left for the layout pass.
+
+The shunt has since been replaced by power-down clamps in gm_cell and
+bias_core, which hold each of these nodes at a rail (see
+gm_cell-power-down-nodes).
