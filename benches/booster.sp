@@ -3,10 +3,14 @@
 
 * one cell on the node 1 share, booster A opened at M1A's gate
 .param probe_v=1 probe_i=0
-xcell vcm vcm outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm boost_out load1 bb bb vtr gm_cell
+xcell vcm vcm outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm boost_out load1 bb bb vtr en enb gm_cell
 cp outp 0 31f
 cn outn 0 31f
 cf outp outn 5.3p
+
+* differential DC path of the node 1 share, as in the cmfb bench, so that the
+* open cell has a DC operating point
+rd outp outn 2.5meg
 
 * Tian probe
 vprobe1 load1 boost_out dc 0 ac {probe_v}

@@ -8,8 +8,8 @@ vopa outpa vcm dc 0
 vona outna vcm dc 0
 vopb outpb vcm dc 0
 vonb outnb vcm dc 0
-xcella inp inn outpa outna vd2 vtn vbp vbpc vbf vcm vdd vss cma cma baa baa bba bba vtr gm_cell
-xcellb inp inn outpb outnb vd2 vtn vbp vbpc vbf vcm vdd vss cmb cmb bab bab bbb bbb vtr gm_cell
+xcella inp inn outpa outna vd2 vtn vbp vbpc vbf vcm vdd vss cma cma baa baa bba bba vtr en enb gm_cell
+xcellb inp inn outpb outnb vd2 vtn vbp vbpc vbf vcm vdd vss cmb cmb bab bab bbb bbb vtr en enb gm_cell
 
 .control
 foreach value 0 16

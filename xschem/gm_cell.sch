@@ -391,7 +391,7 @@ C {lab_pin.sym} 2200 1200 0 1 {name=l_MFBR_B sig_type=std_logic lab=vss}
 T {vbf unit, IBF} 2220 1248 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2700 0 0 0 {name=RP
 w=0.5e-6
-l=1700e-6
+l=850e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -400,10 +400,10 @@ m=1
 }
 C {lab_pin.sym} 2700 -30 0 0 {name=l_RP_P sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2700 30 0 0 {name=l_RP_M sig_type=std_logic lab=cms}
-T {5 MOhm: divider current well below IBF} 2740 48 0 0 0.2 0.2 {}
+T {2.3 MOhm: sense lag of the divider under 1.5 us, current well below IBF} 2740 48 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2700 240 0 0 {name=RN
 w=0.5e-6
-l=1700e-6
+l=850e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -412,7 +412,7 @@ m=1
 }
 C {lab_pin.sym} 2700 210 0 0 {name=l_RN_P sig_type=std_logic lab=fn}
 C {lab_pin.sym} 2700 270 0 0 {name=l_RN_M sig_type=std_logic lab=cms}
-T {5 MOhm: divider current well below IBF} 2740 288 0 0 0.2 0.2 {}
+T {2.3 MOhm: sense lag of the divider under 1.5 us, current well below IBF} 2740 288 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 480 0 0 {name=CFP
 model=cap_cmim
 w=16e-6
@@ -681,3 +681,152 @@ C {lab_pin.sym} 5780 640 0 0 {name=l_MDL2_G sig_type=std_logic lab=dda}
 C {lab_pin.sym} 5820 670 0 1 {name=l_MDL2_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5820 640 0 1 {name=l_MDL2_B sig_type=std_logic lab=vss}
 T {mirror output: matches MDL1} 5840 688 0 0 0.2 0.2 {}
+C {iopin.sym} -300 640 0 0 {name=p20 lab=en}
+C {iopin.sym} -300 680 0 0 {name=p21 lab=enb}
+T {power-down clamps} 6400 -120 0 0 0.3 0.3 {}
+T {Minimum switches, off while en is high. The ladder holds the outputs at vss in power-down, so the signal path, boosters
+and booster reference go to vss too and no clamp carries current. The M4 gates are held low, so M4 starts fully on and lifts
+the outputs at wake-up.} 6400 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 120 0 0 {name=MPDBA
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 150 0 1 {name=l_MPDBA_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 120 0 0 {name=l_MPDBA_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 90 0 1 {name=l_MPDBA_D sig_type=std_logic lab=boost_a_out}
+C {lab_pin.sym} 6520 120 0 1 {name=l_MPDBA_B sig_type=std_logic lab=vss}
+T {booster A output, M1A off} 6540 168 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 240 0 0 {name=MPDBB
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 270 0 1 {name=l_MPDBB_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 240 0 0 {name=l_MPDBB_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 210 0 1 {name=l_MPDBB_D sig_type=std_logic lab=boost_b_out}
+C {lab_pin.sym} 6520 240 0 1 {name=l_MPDBB_B sig_type=std_logic lab=vss}
+T {booster B output, M1B off} 6540 288 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 360 0 0 {name=MPDVA
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 390 0 1 {name=l_MPDVA_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 360 0 0 {name=l_MPDVA_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 330 0 1 {name=l_MPDVA_D sig_type=std_logic lab=vd2a}
+C {lab_pin.sym} 6520 360 0 1 {name=l_MPDVA_B sig_type=std_logic lab=vss}
+T {M2A drain, open when M1A and M2A are off} 6540 408 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 480 0 0 {name=MPDVB
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 510 0 1 {name=l_MPDVB_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 480 0 0 {name=l_MPDVB_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 450 0 1 {name=l_MPDVB_D sig_type=std_logic lab=vd2b}
+C {lab_pin.sym} 6520 480 0 1 {name=l_MPDVB_B sig_type=std_logic lab=vss}
+T {M2B drain} 6540 528 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 600 0 0 {name=MPDT
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 630 0 1 {name=l_MPDT_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 600 0 0 {name=l_MPDT_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 570 0 1 {name=l_MPDT_D sig_type=std_logic lab=tail}
+C {lab_pin.sym} 6520 600 0 1 {name=l_MPDT_B sig_type=std_logic lab=vss}
+T {tail, open when the inputs are low} 6540 648 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6500 720 0 0 {name=MPDS
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 750 0 1 {name=l_MPDS_D sig_type=std_logic lab=cms}
+C {lab_pin.sym} 6480 720 0 0 {name=l_MPDS_G sig_type=std_logic lab=en}
+C {lab_pin.sym} 6520 690 0 1 {name=l_MPDS_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6520 720 0 1 {name=l_MPDS_B sig_type=std_logic lab=vdd}
+T {sense divider, fp and fn through RP and RN} 6540 768 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 840 0 0 {name=MPDR
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 870 0 1 {name=l_MPDR_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 840 0 0 {name=l_MPDR_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 810 0 1 {name=l_MPDR_D sig_type=std_logic lab=cmr}
+C {lab_pin.sym} 6520 840 0 1 {name=l_MPDR_B sig_type=std_logic lab=vss}
+T {reference follower output} 6540 888 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 960 0 0 {name=MPDC
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 990 0 1 {name=l_MPDC_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 960 0 0 {name=l_MPDC_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 930 0 1 {name=l_MPDC_D sig_type=std_logic lab=cmfb_out}
+C {lab_pin.sym} 6520 960 0 1 {name=l_MPDC_B sig_type=std_logic lab=vss}
+T {M4 gates low, c4a, c4b and c4e at vdd} 6540 1008 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 1080 0 0 {name=MPDL
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 1110 0 1 {name=l_MPDL_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 1080 0 0 {name=l_MPDL_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 1050 0 1 {name=l_MPDL_D sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 6520 1080 0 1 {name=l_MPDL_B sig_type=std_logic lab=vss}
+T {booster reference} 6540 1128 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 1200 0 0 {name=MPDF
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 1230 0 1 {name=l_MPDF_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 1200 0 0 {name=l_MPDF_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 1170 0 1 {name=l_MPDF_D sig_type=std_logic lab=dt1}
+C {lab_pin.sym} 6520 1200 0 1 {name=l_MPDF_B sig_type=std_logic lab=vss}
+T {follower tail 1} 6540 1248 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 1320 0 0 {name=MPDG
+l=0.5u
+w=0.5u
+ng=1
+m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 1350 0 1 {name=l_MPDG_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6480 1320 0 0 {name=l_MPDG_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 6520 1290 0 1 {name=l_MPDG_D sig_type=std_logic lab=dt2}
+C {lab_pin.sym} 6520 1320 0 1 {name=l_MPDG_B sig_type=std_logic lab=vss}
+T {follower tail 2} 6540 1368 0 0 0.2 0.2 {}
