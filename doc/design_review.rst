@@ -130,3 +130,118 @@ Second review
        in use.
      - ``trim`` checks fc at the picked code with 1.8 pF and 2.2 pF per
        side.
+
+Review of the first cut
+-----------------------
+
+The first cut was run from a clean clone, and its results were reviewed row
+by row. F1 to F8 are the findings of that review and G1 to G5 the findings
+on the plan for drawing gm_cell. Each run is named in the last column. The
+figures are from the schematic unless the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Noise was 179 uV at tt and up to 206 uV at ff_cold, against 120 uV.
+       M4 carried 38 % of the noise power, the booster mirror 28 %, the
+       booster inputs 22 % and M2 12 %.
+     - high
+     - M4 at 4/8 with 4.8 pF CM compensation, booster inputs 8/8, mirror
+       1/32, tail current four times higher, 1.6 pF booster capacitors. Now
+       94 uV at tt and 108 uV at ff_cold, where M4 carries 32 %, the booster
+       50 % and M2 18 %. The 80 uV stretch is not met.
+     - ``noise_breakdown`` at tt and ff_cold, ``noise`` at every corner.
+   * - F2
+     - The booster's input noise reaches the input multiplied by
+       gd2/gm2 = sqrt(x)/(1 - sqrt(x)), so the low codes that the fast corners
+       trim to are the noisiest.
+     - medium
+     - Covered by the F1 sizing. At tt the noise is 337 uV at code 0 and
+       49 uV at code 31, so a part is noisier the lower its trimmed code.
+     - ``noise_breakdown`` prints the noise at codes 0 and 31.
+   * - F3
+     - The cmfb, booster and wakeup operating points converged only by
+       ngspice's transient fallback.
+     - high
+     - The cmfb and booster benches give the open differential output a DC
+       path of one resistor per node share, which the common-mode loop gain
+       does not see. The power-down nodes are clamped (F4). No bench now
+       reports the fallback.
+     - ``cmfb``, ``booster`` and ``wakeup`` at every corner.
+   * - F4
+     - rshunt gave every node 10 Tohm to ground and hid floating nets.
+     - high
+     - Every floating gm_cell and bias_core node is held by a switch in
+       power-down, and rshunt is removed. The power-down operating point
+       converges in DC at every corner.
+     - ``wakeup`` at every corner, the power-down transient first.
+   * - F5
+     - The power-down current was averaged inside its settling.
+     - medium
+     - Power-down is held 4 ms in its own transient with microsecond steps,
+       and the current is printed only when its last two milliseconds agree
+       within 1 %. It reads 0.05 nA at tt and 3.9 nA at ff_hot.
+     - ``wakeup``, figures ipd_na and ipd_drift_pct.
+   * - F6
+     - HD3 was -38.7 dBc at ff_cold code 0. The tail node of the M2 pair
+       ripples at twice the signal frequency, and with the drains held at an
+       absolute voltage the ripple reached VDS.
+     - high
+     - The booster reference follows the tail, vdl = vd2 + tail - vtr, by a
+       differential-difference follower in each cell. Now -42.5 dBc at
+       ff_cold and -41.6 dBc at ss_cold code 0, the worst corners, and
+       -40.1 dBc in the worst mismatch sample.
+     - ``hd3`` at every corner, trimmed code and code 0, and
+       ``hd3_mismatch``.
+   * - F7
+     - The passband gain was 0.19 dB at tt because Gm followed the input
+       common mode, and the node common modes sit 8 mV above vcm.
+     - medium
+     - The same follower makes VDS of M2 independent of the input common
+       mode. The gain is 0.008 dB at tt and within -0.21 to 0.17 dB over
+       20 samples. Gm of two cells on one bias differs by 1.2 % (sigma) at
+       code 16.
+     - ``response`` with ``passband_gain_mismatch``, and the own row
+       ``gm_pair_mismatch`` on 20 samples.
+   * - F8
+     - fc at a fixed code moved 2.2 to 2.6 % from 3.0 to 3.6 V, from the
+       channel-length modulation of MNB in bias_core and MFC in trim_dac.
+     - high
+     - Both mirrors are cascoded. fc at code 16 moves by 0.09 to 0.23 %.
+     - Own row ``fc_supply`` from the ``supply`` bench at every corner.
+   * - G1
+     - A CMFB fault that patches only the schematic is not simulated once
+       the layout key is in.
+     - high
+     - The fault patches the schematic and the layout script alike, and its
+       build draws and extracts again.
+     - The faults check of signoff/novagm.toml with the layout key.
+   * - G2
+     - Probes of gm_cell's devices vanish in the extraction.
+     - high
+     - wakeup judges labelled inner nets of the first Gin cell (tail, vd2a,
+       vd2b, c4a, c4b, bta, btb, cmr, vdl) in bands equal to their shift for a
+       2 % higher reference current, bias_core's currents and the supply
+       current.
+     - ``wakeup`` on the extraction.
+   * - G3
+     - A kind-analog row fails while its bench holds a listed cell without
+       layout.
+     - medium
+     - The kind-analog row's bench holds gm_cell alone, biased from kit
+       devices fed by the 2 uA reference.
+     - signoff/gm_cell.toml at tt and two extreme corners.
+   * - G5
+     - Each step adds CI time.
+     - medium
+     - Power-down has its own short transient, faults aim at short benches,
+       and each addition was timed (see the budget table in the design
+       notes).
+     - ``.ci/run`` on a clean clone.
