@@ -5,8 +5,10 @@ CELLS := gm_cell bias_core trim_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists response check test signoff pending clean
+.PHONY: all netlists layout response check test signoff pending clean
 
 all: response
 
@@ -18,6 +20,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -qi '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
+# gm_cell layout, drawn from an empty folder because Magic reads any old cell it finds
+layout: build/layout/gm_cell.gds
+
+build/layout/gm_cell.gds: layout/gm_cell.tcl layout/rhigh_layers.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gm_cell.tcl </dev/null >magic.log 2>&1; \
+		status=$$?; grep -i "error" magic.log; test $$status -eq 0 && test -f gm_cell.gds
+	$(PYTHON_EXE) layout/rhigh_layers.py build/layout/gm_cell.gds
+
 # filter response at the typical corner
 response: netlists
 	signoff sim signoff/novagm.toml response --corner tt
@@ -27,7 +38,7 @@ check: test signoff pending
 test:
 	PYTHONPATH=src $(PYTHON) -m pytest -v tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
