@@ -8,7 +8,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout response check test signoff pending clean
+.PHONY: all netlists layout layout-png response check test signoff pending clean
 
 all: response
 
@@ -28,6 +28,10 @@ build/layout/gm_cell.gds: layout/gm_cell.tcl layout/rhigh_layers.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gm_cell.tcl </dev/null >magic.log 2>&1; \
 		status=$$?; grep -i "error" magic.log; test $$status -eq 0 && test -f gm_cell.gds
 	$(PYTHON_EXE) layout/rhigh_layers.py build/layout/gm_cell.gds
+
+# plot of the layout for the documentation
+layout-png: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/gm_cell.gds doc/gm_cell_layout.png
 
 # filter response at the typical corner
 response: netlists
