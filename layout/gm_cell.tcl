@@ -91,8 +91,8 @@ set rows {
 }
 
 # routing grid
-set track_pitch 0.9
-set spine_pitch 1.2
+set track_pitch 1.6
+set spine_pitch 2.0
 set stripes_per_resistor 40
 
 # drawing helpers
@@ -295,10 +295,22 @@ foreach row $placed_tiles {
     incr r
 }
 
+# interleave the halves of a sorted list, because neighbours such as eas and ear
+# couple through long parallel tracks and cost CMFB phase margin
+proc spread {names} {
+    set half [expr {([llength $names] + 1) / 2}]
+    set result {}
+    foreach first [lrange $names 0 $half-1] second [lrange $names $half end] {
+        lappend result $first
+        if {$second ne ""} {lappend result $second}
+    }
+    return $result
+}
+
 # order tracks so that no stub from below passes one from above
 for {set c 0} {$c <= $row_count} {incr c} {
-    set ups [lsort -unique $up_nets($c)]
-    set downs [lsort -unique $down_nets($c)]
+    set ups [spread [lsort -unique $up_nets($c)]]
+    set downs [spread [lsort -unique $down_nets($c)]]
     set order {}
     foreach net $ups {if {$net ni $downs} {lappend order $net}}
     foreach net $ups {if {$net in $downs} {lappend order $net}}
@@ -333,11 +345,13 @@ proc track_y {channel net} {
 
 # spines for ports and for nets in more than one channel
 set spine_nets $ports
+set inner {}
 foreach net [lsort [array names channels_of]] {
     if {$net ni $spine_nets && [llength [lsort -unique $channels_of($net)]] > 1} {
-        lappend spine_nets $net
+        lappend inner $net
     }
 }
+lappend spine_nets {*}[spread $inner]
 set spine_left [snap [expr {$right_edge + 3.0}]]
 set index 0
 foreach net $spine_nets {
