@@ -69,15 +69,15 @@ Figure                          Schematic     Extracted
 =============================== ============= =============
 DRC errors                      n/a           0
 LVS                             n/a           match
-Area                            n/a           53,159 um^2
-Wiring capacitance              n/a           2,170 fF
+Area                            n/a           74,681 um^2
+Wiring capacitance              n/a           1,862 fF
 gm_code16 at tt                 1.048 uS      1.049 uS
 gm_code16 at ss_cold            1.167 uS      1.177 uS
 gm_code16 at ff_hot             0.893 uS      0.888 uS
 Trimmed code at tt (response)   14            15
 fc at tt (response)             9.93 kHz      10.15 kHz
 Gain at 1 kHz, tt (response)    0.134 dB      0.142 dB
-CMFB phase margin, tt (cmfb)    65.0 deg      49.4 deg
+CMFB phase margin, tt (cmfb)    65.0 deg      55.07 deg
 =============================== ============= =============
 
 The schematic Gm column is from ``signoff sim signoff/gm_cell.toml gm_cell
@@ -85,6 +85,7 @@ The schematic Gm column is from ``signoff sim signoff/gm_cell.toml gm_cell
 figures are from ``signoff sim signoff/novagm.toml response`` and ``cmfb``
 at tt, with and without ``--schematic``.
 
-Note that the CMFB phase margin of the extracted cell is below the 55 deg
-row at nodes 1 and 2 (49.4 deg at code 0, 52.8 deg at code 31), so the layout
-must be changed before the corners are run on it.
+Note that the CMFB phase margin of the extracted cell meets the 55 deg row at
+tt by only 0.07 deg (nodes 1 and 2, code 0), so the corners will need a
+shorter error-amplifier wiring. The response figures were taken on the first
+clean layout, before the wider track pitch.
