@@ -41,12 +41,16 @@ xmpf3 vss vcmg vcm vcm sg13_hv_pmos w=4u l=2u ng=1 m=1 as=2.4p ad=2.4p ps=9.2u p
 xmpf4 vss vcmg vcm vcm sg13_hv_pmos w=4u l=2u ng=1 m=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
 cvcm vcm 0 20p
 
+* vtr: tail replica follower on vcm with its vbf sink, as in bias_core
+xm2v vdd vcm vtr vss sg13_hv_nmos w=1.2u l=20u ng=1 m=1 as=0.72p ad=0.72p ps=3.6u pd=3.6u
+xmvt vtr vbf vss vss sg13_hv_nmos w=7.12u l=4u ng=1 m=1 as=4.272p ad=4.272p ps=15.44u pd=15.44u
+
 * the cell, inputs around vcm, outputs held at vcm by sources that read the current
 vip inp vcm dc 0 ac 0.5
 vin inn vcm dc 0 ac -0.5
 vop outp vcm dc 0
 von outn vcm dc 0
-xdut inp inn outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm ba ba bb bb gm_cell
+xdut inp inn outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm ba ba bb bb vtr gm_cell
 
 .control
 op

@@ -16,6 +16,10 @@ set size(MEI)  {8 4}      ;# error amplifier input: 32 um2 for offset
 set size(MEN)  {1 8}      ;# error amplifier diodes and 2:1 mirror
 set size(MEP)  {1 8}      ;# M4 diode: copy of MET, ID2/4
 set size(MEPC) {2 2}      ;# cascode: M3 density, same VSD as M4
+set size(MDT1) {1.25 8}   ;# drain-reference tail: 1.25 x MDT2, 0.27 uA
+set size(MDT2) {1 8}      ;# drain-reference tail: copy of MET, 0.2 uA
+set size(MD)   {8 8}      ;# drain-reference quad: 64 um2 for offset
+set size(MDL)  {4 32}     ;# drain-reference mirror: 128 um2, its offset dominated the follower
 set size(RS)   {0.5 1700} ;# sense resistor: 5 MOhm, divider current well below IBF
 set size(CC)   56.57      ;# CM compensation: 4.8 pF, sets CMFB phase margin with M4
 set size(CB)   32.66      ;# booster compensation: 1.6 pF
@@ -35,12 +39,12 @@ set devices {
     MG6B n MG6  tail        vtn        vss  vss
     MBTA p MBT  bta         vbp        vdd  vdd
     MBOA p MBI  boost_a_out vd2a       bta  vdd
-    MBRA p MBI  bma         vd2        bta  vdd
+    MBRA p MBI  bma         vdl        bta  vdd
     MBNA n MBM  bma         bma        vss  vss
     MBMA n MBM  boost_a_out bma        vss  vss
     MBTB p MBT  btb         vbp        vdd  vdd
     MBOB p MBI  boost_b_out vd2b       btb  vdd
-    MBRB p MBI  bmb         vd2        btb  vdd
+    MBRB p MBI  bmb         vdl        btb  vdd
     MBNB n MBM  bmb         bmb        vss  vss
     MBMB n MBM  boost_b_out bmb        vss  vss
     MFP  n MF   vdd         outp       fp   vss
@@ -58,6 +62,14 @@ set devices {
     MEM2 n MEN  cmfb_out    eas        vss  vss
     MEP  p MEP  c4e         cmfb_out   vdd  vdd
     MEPC p MEPC cmfb_out    vbpc       c4e  c4e
+    MDT1 p MDT1 dt1         vbp        vdd  vdd
+    MDT2 p MDT2 dt2         vbp        vdd  vdd
+    MDP  p MD   dda         vd2        dt1  vdd
+    MDF  p MD   vdl         vdl        dt1  vdd
+    MDS  p MD   dda         tail       dt2  vdd
+    MDR  p MD   vdl         vtr        dt2  vdd
+    MDL1 n MDL  dda         dda        vss  vss
+    MDL2 n MDL  vdl         dda        vss  vss
 }
 
 # resistors and capacitors: name, size, ends or plates (top first)
@@ -72,7 +84,7 @@ set capacitors {
 }
 
 set ports {inp inn outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_out cmfb_in
-    boost_a_out boost_a_in boost_b_out boost_b_in}
+    boost_a_out boost_a_in boost_b_out boost_b_in vtr}
 
 # rows from the bottom: a device, NAME/k for one of k equal parts, ~ for a dummy,
 # and one unit of a capacitor that is made of equal squares
@@ -81,9 +93,10 @@ set rows {
     {~M2A/2 M2A/2 M2B/2 ~M2A/2}
     {~M2A/2 M2B/2 M2A/2 ~M2A/2}
     {~M1A/2 M1A/2 M1B/2 M1B/2 M1A/2 ~M1A/2 ~MG6A/2 MG6A/2 MG6B/2 MG6A/2 MG6B/2 ~MG6A/2 MFP MFN MFR}
-    {MFBP MFBN MFBR MENS MENR MEM1 MEM2}
+    {MFBP MFBN MFBR MENS MENR MEM1 MEM2 MDL1 MDL2}
     {~M4A/2 M4A/2 M4B/2 M4A/2 M4B/2 ~M4A/2 MBTA MBTB MET MEP}
     {M3A M3B MEPC MES MER MBOA MBRA MBRB MBOB}
+    {MDT1 MDT2 ~MDP MDP MDF MDR MDS ~MDP}
     {RS CFP CFN}
     {CBA CBA CBA CBA CBB CBB CBB CBB}
     {CCP CCP CCN CCN}
