@@ -32,6 +32,9 @@ MFP, MFN, MFR and MFBx    side by side in one row each
 RP, RN                    40 interleaved stripes each, in one guard ring,
                           a dummy stripe at each end
 CCP, CCN                  four squares each, crossed over two rows
+MDP, MDF, MDR, MDS        one row of four, same orientation, a dummy at
+                          each end
+MDL1, MDL2                side by side, same orientation
 ========================= ==============================================
 
 Split units add up to the schematic's width, so LVS merges them. The M2
@@ -69,15 +72,15 @@ Figure                          Schematic     Extracted
 =============================== ============= =============
 DRC errors                      n/a           0
 LVS                             n/a           match
-Area                            n/a           74,681 um^2
-Wiring capacitance              n/a           1,862 fF
-gm_code16 at tt                 1.048 uS      1.049 uS
-gm_code16 at ss_cold            1.167 uS      1.177 uS
-gm_code16 at ff_hot             0.893 uS      0.888 uS
+Area                            n/a           84,976 um^2
+Wiring capacitance              n/a           2,179 fF
+gm_code16 at tt                 1.061 uS      1.024 uS
+gm_code16 at ss_cold            1.215 uS      1.175 uS
+gm_code16 at ff_hot             0.857 uS      0.827 uS
 Trimmed code at tt (response)   14            15
-fc at tt (response)             9.93 kHz      10.15 kHz
-Gain at 1 kHz, tt (response)    0.134 dB      0.142 dB
-CMFB phase margin, tt (cmfb)    65.0 deg      55.07 deg
+fc at tt (response)             9.96 kHz      9.92 kHz
+Gain at 1 kHz, tt (response)    0.038 dB      0.041 dB
+CMFB phase margin, tt (cmfb)    65.0 deg      54.5 deg
 =============================== ============= =============
 
 The schematic Gm column is from ``signoff sim signoff/gm_cell.toml gm_cell
@@ -85,7 +88,6 @@ The schematic Gm column is from ``signoff sim signoff/gm_cell.toml gm_cell
 figures are from ``signoff sim signoff/novagm.toml response`` and ``cmfb``
 at tt, with and without ``--schematic``.
 
-Note that the CMFB phase margin of the extracted cell meets the 55 deg row at
-tt by only 0.07 deg (nodes 1 and 2, code 0), so the corners will need a
-shorter error-amplifier wiring. The response figures were taken on the first
-clean layout, before the wider track pitch.
+Note that the CMFB phase margin of the extracted cell misses the 55 deg row at
+tt (54.5 deg on nodes 1 and 2, code 0), so the error-amplifier wiring must be
+shortened before the corners are run on it.

@@ -20,7 +20,8 @@ in turn, so names that sort together are no longer neighbours. eas to ear fell
 to 1.6 fF, the wiring capacitance from 2,170 to 1,862 fF, and the margin at tt
 rose to 55.07 deg. The area grew from 53,159 to 74,681 um^2.
 
-That margin is too thin for the corners. The remaining loss is capacitance to
+After main's drain-reference follower was drawn (eight devices more, 2,179 fF
+of wiring), the margin at tt is 54.5 deg, below the row. The remaining loss is capacitance to
 the supplies on long nets (eas 41 fF and cmfb_in 28 fF among them), which a
 placement of the error amplifier next to the sense resistors and the M4 pair
 will shorten.
