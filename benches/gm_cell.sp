@@ -50,7 +50,10 @@ vip inp vcm dc 0 ac 0.5
 vin inn vcm dc 0 ac -0.5
 vop outp vcm dc 0
 von outn vcm dc 0
-xdut inp inn outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm ba ba bb bb vtr gm_cell
+* enabled: the power-down switches are logic, not bias
+ven en 0 {vdd}
+venb enb 0 0
+xdut inp inn outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm ba ba bb bb vtr en enb gm_cell
 
 .control
 op

@@ -20,7 +20,8 @@ set size(MDT1) {1.25 8}   ;# drain-reference tail: 1.25 x MDT2, 0.27 uA
 set size(MDT2) {1 8}      ;# drain-reference tail: copy of MET, 0.2 uA
 set size(MD)   {8 8}      ;# drain-reference quad: 64 um2 for offset
 set size(MDL)  {4 32}     ;# drain-reference mirror: 128 um2, its offset dominated the follower
-set size(RS)   {0.5 1700} ;# sense resistor: 5 MOhm, divider current well below IBF
+set size(RS)   {0.5 850}  ;# sense resistor: 2.3 MOhm, half the divider lag
+set size(MSW)  {1 1}      ;# power-down switch: off in operation, L for the gate pad's Metal2 area
 set size(CC)   56.57      ;# CM compensation: 4.8 pF, sets CMFB phase margin with M4
 set size(CB)   32.66      ;# booster compensation: 1.6 pF
 set size(CF)   16         ;# divider bypass: cancels divider pole
@@ -70,6 +71,17 @@ set devices {
     MDR  p MD   vdl         vtr        dt2  vdd
     MDL1 n MDL  dda         dda        vss  vss
     MDL2 n MDL  vdl         dda        vss  vss
+    MPDBA n MSW boost_a_out enb        vss  vss
+    MPDBB n MSW boost_b_out enb        vss  vss
+    MPDVA n MSW vd2a        enb        vss  vss
+    MPDVB n MSW vd2b        enb        vss  vss
+    MPDT n MSW  tail        enb        vss  vss
+    MPDS p MSW  cms         en         vdd  vdd
+    MPDR n MSW  cmr         enb        vss  vss
+    MPDC n MSW  cmfb_out    enb        vss  vss
+    MPDL n MSW  vdl         enb        vss  vss
+    MPDF n MSW  dt1         enb        vss  vss
+    MPDG n MSW  dt2         enb        vss  vss
 }
 
 # resistors and capacitors: name, size, ends or plates (top first)
@@ -84,7 +96,7 @@ set capacitors {
 }
 
 set ports {inp inn outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_out cmfb_in
-    boost_a_out boost_a_in boost_b_out boost_b_in vtr}
+    boost_a_out boost_a_in boost_b_out boost_b_in vtr en enb}
 
 # rows from the bottom: a device, NAME/k for one of k equal parts, ~ for a dummy,
 # and one unit of a capacitor that is made of equal squares
@@ -97,6 +109,7 @@ set rows {
     {~M4A/2 M4A/2 M4B/2 M4A/2 M4B/2 ~M4A/2 MBTA MBTB MET MEP}
     {M3A M3B MEPC MES MER MBOA MBRA MBRB MBOB}
     {MDT1 MDT2 ~MDP MDP MDF MDR MDS ~MDP}
+    {MPDBA MPDBB MPDVA MPDVB MPDT MPDR MPDC MPDL MPDF MPDG MPDS}
     {RS CFP CFN}
     {CBA CBA CBA CBA CBB CBB CBB CBB}
     {CCP CCP CCN CCN}
@@ -454,7 +467,15 @@ foreach row $placed_tiles {
                     square via1 $x $y 0.15
                 }
             }
-            rect metal2 [expr {$x - 0.15}] [expr {min($y, $ty)}] [expr {$x + 0.15}] [expr {max($y, $ty)}]
+            # stretch a short stub to the Metal2 minimum area (M2.d)
+            set low [expr {min($y, $ty)}]
+            set high [expr {max($y, $ty)}]
+            if {$high - $low < 0.5} {
+                set middle [expr {($low + $high) / 2.0}]
+                set low [expr {$middle - 0.25}]
+                set high [expr {$middle + 0.25}]
+            }
+            rect metal2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
             square via2 $x $ty 0.2
         }
     }
@@ -477,6 +498,24 @@ foreach channel [array names stubs_in] {
 }
 if {[llength $clashes]} {
     error "stubs overlap:\n[join $clashes \n]"
+}
+
+# fill the notch between two stubs of one net that land side by side (M2.b)
+foreach channel [array names stubs_in] {
+    set list $stubs_in($channel)
+    for {set i 0} {$i < [llength $list]} {incr i} {
+        lassign [lindex $list $i] xa la ha na
+        for {set j [expr {$i + 1}]} {$j < [llength $list]} {incr j} {
+            lassign [lindex $list $j] xb lb hb nb
+            set gap [expr {abs($xa - $xb) - 0.3}]
+            # stubs end 0.2 um past their track, on the via landing
+            set low [expr {max($la, $lb) - 0.2}]
+            set high [expr {min($ha, $hb) + 0.2}]
+            if {$na eq $nb && $gap > 0 && $gap < 0.21 && $high > $low} {
+                rect metal2 [expr {min($xa, $xb) + 0.15}] $low [expr {max($xa, $xb) - 0.15}] $high
+            }
+        }
+    }
 }
 
 # tracks, and the spines that join them

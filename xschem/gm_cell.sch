@@ -688,10 +688,10 @@ T {Minimum switches, off while en is high. The ladder holds the outputs at vss i
 and booster reference go to vss too and no clamp carries current. The M4 gates are held low, so M4 starts fully on and lifts
 the outputs at wake-up.} 6400 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6500 120 0 0 {name=MPDBA
-l=0.5u
-w=0.5u
+l=1u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -701,10 +701,10 @@ C {lab_pin.sym} 6520 90 0 1 {name=l_MPDBA_D sig_type=std_logic lab=boost_a_out}
 C {lab_pin.sym} 6520 120 0 1 {name=l_MPDBA_B sig_type=std_logic lab=vss}
 T {booster A output, M1A off} 6540 168 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6500 240 0 0 {name=MPDBB
-l=0.5u
-w=0.5u
+l=1u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -714,10 +714,10 @@ C {lab_pin.sym} 6520 210 0 1 {name=l_MPDBB_D sig_type=std_logic lab=boost_b_out}
 C {lab_pin.sym} 6520 240 0 1 {name=l_MPDBB_B sig_type=std_logic lab=vss}
 T {booster B output, M1B off} 6540 288 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6500 360 0 0 {name=MPDVA
-l=0.5u
-w=0.5u
+l=1u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -727,10 +727,10 @@ C {lab_pin.sym} 6520 330 0 1 {name=l_MPDVA_D sig_type=std_logic lab=vd2a}
 C {lab_pin.sym} 6520 360 0 1 {name=l_MPDVA_B sig_type=std_logic lab=vss}
 T {M2A drain, open when M1A and M2A are off} 6540 408 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6500 480 0 0 {name=MPDVB
-l=0.5u
-w=0.5u
+l=1u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -740,10 +740,10 @@ C {lab_pin.sym} 6520 450 0 1 {name=l_MPDVB_D sig_type=std_logic lab=vd2b}
 C {lab_pin.sym} 6520 480 0 1 {name=l_MPDVB_B sig_type=std_logic lab=vss}
 T {M2B drain} 6540 528 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6500 600 0 0 {name=MPDT
-l=0.5u
-w=0.5u
+l=1u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -753,10 +753,10 @@ C {lab_pin.sym} 6520 570 0 1 {name=l_MPDT_D sig_type=std_logic lab=tail}
 C {lab_pin.sym} 6520 600 0 1 {name=l_MPDT_B sig_type=std_logic lab=vss}
 T {tail, open when the inputs are low} 6540 648 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6500 720 0 0 {name=MPDS
-l=0.5u
-w=0.5u
+l=1u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -766,10 +766,10 @@ C {lab_pin.sym} 6520 690 0 1 {name=l_MPDS_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6520 720 0 1 {name=l_MPDS_B sig_type=std_logic lab=vdd}
 T {sense divider, fp and fn through RP and RN} 6540 768 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6500 840 0 0 {name=MPDR
-l=0.5u
-w=0.5u
+l=1u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -779,10 +779,10 @@ C {lab_pin.sym} 6520 810 0 1 {name=l_MPDR_D sig_type=std_logic lab=cmr}
 C {lab_pin.sym} 6520 840 0 1 {name=l_MPDR_B sig_type=std_logic lab=vss}
 T {reference follower output} 6540 888 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6500 960 0 0 {name=MPDC
-l=0.5u
-w=0.5u
+l=1u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -792,10 +792,10 @@ C {lab_pin.sym} 6520 930 0 1 {name=l_MPDC_D sig_type=std_logic lab=cmfb_out}
 C {lab_pin.sym} 6520 960 0 1 {name=l_MPDC_B sig_type=std_logic lab=vss}
 T {M4 gates low, c4a, c4b and c4e at vdd} 6540 1008 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6500 1080 0 0 {name=MPDL
-l=0.5u
-w=0.5u
+l=1u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -805,10 +805,10 @@ C {lab_pin.sym} 6520 1050 0 1 {name=l_MPDL_D sig_type=std_logic lab=vdl}
 C {lab_pin.sym} 6520 1080 0 1 {name=l_MPDL_B sig_type=std_logic lab=vss}
 T {booster reference} 6540 1128 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6500 1200 0 0 {name=MPDF
-l=0.5u
-w=0.5u
+l=1u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -818,10 +818,10 @@ C {lab_pin.sym} 6520 1170 0 1 {name=l_MPDF_D sig_type=std_logic lab=dt1}
 C {lab_pin.sym} 6520 1200 0 1 {name=l_MPDF_B sig_type=std_logic lab=vss}
 T {follower tail 1} 6540 1248 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6500 1320 0 0 {name=MPDG
-l=0.5u
-w=0.5u
+l=1u
+w=1u
 ng=1
-m="1 as=0.3p ad=0.3p ps=2.2u pd=2.2u"
+m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
