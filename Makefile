@@ -8,7 +8,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-png response check test signoff pending clean
+.PHONY: all netlists layout pex layout-png response check test signoff pending clean
 
 all: response
 
@@ -29,6 +29,17 @@ build/layout/gm_cell.gds: layout/gm_cell.tcl layout/rhigh_layers.py
 		status=$$?; grep -i "error" magic.log; test $$status -eq 0 && test -f gm_cell.gds
 	$(PYTHON_EXE) layout/rhigh_layers.py build/layout/gm_cell.gds
 
+# the project's own capacitance-only netlist of the drawn cell, which every row simulates:
+# Magic's flat extraction with each rhigh body's capacitance on its resistor's ends
+pex: build/pex/gm_cell.spice
+
+build/pex/gm_cell.spice: build/layout/gm_cell.gds build/xschem/gm_cell.spice layout/extract.tcl layout/pex.py
+	rm -rf build/pex && mkdir -p build/pex
+	$(PYTHON_EXE) layout/pex.py flatten build/layout/gm_cell.gds build/pex/gm_cell.gds
+	cd build/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null >extract.log 2>&1; \
+		status=$$?; grep -i "error" extract.log; test $$status -eq 0 && test -f gm_cell.magic.spice
+	$(PYTHON) layout/pex.py bodies build/pex/gm_cell.ext build/pex/gm_cell.magic.spice build/xschem/gm_cell.spice $@
+
 # plot of the layout for the documentation
 layout-png: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/gm_cell.gds doc/gm_cell_layout.png
@@ -42,7 +53,7 @@ check: test signoff pending
 test:
 	PYTHONPATH=src $(PYTHON) -m pytest -v tests
 
-signoff: netlists layout
+signoff: netlists layout pex
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
