@@ -11,13 +11,14 @@ set size(MBI)  {8 8}      ;# booster input: 64 um2 for flicker and offset
 set size(MBM)  {1 32}     ;# booster mirror: 1/32, low gm for noise
 set size(MF)   {2 2}      ;# follower: output near 0.95 V
 set size(MFB)  {1 4}      ;# follower bias: vbf unit, IBF
-set size(MET)  {1 8}      ;# error amplifier tail: about ID2/4, same as MEP
+set size(MET)  {2 8}      ;# error amplifier tail: ID2/2, mirror poles above the CM crossover
 set size(MEI)  {8 4}      ;# error amplifier input: 32 um2 for offset
-set size(MEN)  {1 8}      ;# error amplifier diodes and 2:1 mirror
-set size(MEP)  {1 8}      ;# M4 diode: copy of MET, ID2/4
-set size(MEPC) {2 2}      ;# cascode: M3 density, same VSD as M4
+set size(MEN)  {1 2}      ;# error amplifier diodes: L 2 for a fast pole at eas
+set size(MEM)  {0.875 2}  ;# error amplifier mirror: 1.75:1 in two units
+set size(MEP)  {1.75 8}   ;# M4 diode: 0.44 ID2, so M4's 4/8 carries ID2
+set size(MEPC) {3.5 2}    ;# cascode: twice MEP's width, same VSD as M4
 set size(MDT1) {1.25 8}   ;# drain-reference tail: 1.25 x MDT2, 0.27 uA
-set size(MDT2) {1 8}      ;# drain-reference tail: copy of MET, 0.2 uA
+set size(MDT2) {1 8}      ;# drain-reference tail: half of MET, 0.2 uA
 set size(MD)   {8 8}      ;# drain-reference quad: 64 um2 for offset
 set size(MDL)  {4 32}     ;# drain-reference mirror: 128 um2, its offset dominated the follower
 set size(RS)   {0.5 850}  ;# sense resistor: 2.3 MOhm, half the divider lag
@@ -59,8 +60,8 @@ set devices {
     MER  p MEI  ear         cmr        eat  vdd
     MENS n MEN  eas         eas        vss  vss
     MENR n MEN  ear         ear        vss  vss
-    MEM1 n MEN  cmfb_out    eas        vss  vss
-    MEM2 n MEN  cmfb_out    eas        vss  vss
+    MEM1 n MEM  cmfb_out    eas        vss  vss
+    MEM2 n MEM  cmfb_out    eas        vss  vss
     MEP  p MEP  c4e         cmfb_out   vdd  vdd
     MEPC p MEPC cmfb_out    vbpc       c4e  c4e
     MDT1 p MDT1 dt1         vbp        vdd  vdd
@@ -105,11 +106,11 @@ set rows {
     {~M2A/2 M2A/2 M2B/2 ~M2A/2}
     {~M2A/2 M2B/2 M2A/2 ~M2A/2}
     {~M1A/2 M1A/2 M1B/2 M1B/2 M1A/2 ~M1A/2 ~MG6A/2 MG6A/2 MG6B/2 MG6A/2 MG6B/2 ~MG6A/2 MFP MFN MFR}
-    {MFBP MFBN MFBR MENS MENR MEM1 MEM2 MDL1 MDL2}
+    {MFBP MFBN MFBR MDL1 MDL2 MENS MENR MEM1 MEM2}
     {~M4A/2 M4A/2 M4B/2 M4A/2 M4B/2 ~M4A/2 MBTA MBTB MET MEP}
-    {M3A M3B MEPC MES MER MBOA MBRA MBRB MBOB}
+    {M3A M3B MBOA MBRA MBRB MBOB MEPC MES MER}
     {MDT1 MDT2 ~MDP MDP MDF MDR MDS ~MDP}
-    {MPDBA MPDBB MPDVA MPDVB MPDT MPDR MPDC MPDL MPDF MPDG MPDS}
+    {MPDBA MPDBB MPDVA MPDVB MPDT MPDL MPDF MPDG MPDR MPDC MPDS}
     {RS CFP CFN}
     {CBA CBA CBA CBA CBB CBB CBB CBB}
     {CCP CCP CCN CCN}
@@ -369,15 +370,23 @@ proc track_y {channel net} {
     return [snap [expr {$channel_bottom($channel) + 0.8 + $index * $track_pitch}]]
 }
 
-# spines for ports and for nets in more than one channel
-set spine_nets $ports
+# spines for ports and for nets in more than one channel; the error
+# amplifier's inner nets lie nearest the cell, because their capacitance to the
+# supplies costs CMFB phase margin
+set near {eas ear eat cms cmr c4e}
+set spine_nets {}
 set inner {}
 foreach net [lsort [array names channels_of]] {
-    if {$net ni $spine_nets && [llength [lsort -unique $channels_of($net)]] > 1} {
+    if {$net ni $ports && $net ni $near && [llength [lsort -unique $channels_of($net)]] > 1} {
         lappend inner $net
     }
 }
-lappend spine_nets {*}[spread $inner]
+foreach net $near {
+    if {[info exists channels_of($net)] && [llength [lsort -unique $channels_of($net)]] > 1} {
+        lappend spine_nets $net
+    }
+}
+lappend spine_nets {*}$ports {*}[spread $inner]
 set spine_left [snap [expr {$right_edge + 3.0}]]
 set index 0
 foreach net $spine_nets {
@@ -529,6 +538,14 @@ foreach key [array names track_x] {
     set ty [track_y $channel $net]
     rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
+    # name each inner net on its first track, so that the extraction keeps the
+    # schematic's name for benches that probe it (wakeup reads tail, vdl, c4a ...)
+    if {$net ni $ports && ![info exists named($net)]} {
+        set named($net) 1
+        set lx [snap [tcl::mathfunc::min {*}$xs]]
+        box values ${lx}um ${ty}um ${lx}um ${ty}um
+        label $net c metal3
+    }
 }
 foreach net $spine_nets {
     set x $spine_x($net)

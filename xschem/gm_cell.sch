@@ -435,9 +435,9 @@ C {lab_pin.sym} 2700 750 0 0 {name=l_CFN_M sig_type=std_logic lab=cms}
 T {bypass: cancels divider pole} 2740 768 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3220 0 0 0 {name=MET
 l=8u
-w=1u
+w=2u
 ng=1
-m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
+m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -445,7 +445,7 @@ C {lab_pin.sym} 3240 30 0 1 {name=l_MET_D sig_type=std_logic lab=eat}
 C {lab_pin.sym} 3200 0 0 0 {name=l_MET_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3240 -30 0 1 {name=l_MET_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3240 0 0 1 {name=l_MET_B sig_type=std_logic lab=vdd}
-T {tail: about ID2/4, same as MEP} 3260 48 0 0 0.2 0.2 {}
+T {tail: ID2/2, so that the mirror poles lie above the CM crossover} 3260 48 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3220 240 0 0 {name=MES
 l=4u
 w=8u
@@ -473,7 +473,7 @@ C {lab_pin.sym} 3240 450 0 1 {name=l_MER_S sig_type=std_logic lab=eat}
 C {lab_pin.sym} 3240 480 0 1 {name=l_MER_B sig_type=std_logic lab=vdd}
 T {reference input: matches MES} 3260 528 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3220 720 0 0 {name=MENS
-l=8u
+l=2u
 w=1u
 ng=1
 m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
@@ -484,9 +484,9 @@ C {lab_pin.sym} 3240 690 0 1 {name=l_MENS_D sig_type=std_logic lab=eas}
 C {lab_pin.sym} 3200 720 0 0 {name=l_MENS_G sig_type=std_logic lab=eas}
 C {lab_pin.sym} 3240 750 0 1 {name=l_MENS_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3240 720 0 1 {name=l_MENS_B sig_type=std_logic lab=vss}
-T {mirror diode} 3260 768 0 0 0.2 0.2 {}
+T {mirror diode: L 2 for a fast pole at eas} 3260 768 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3220 960 0 0 {name=MENR
-l=8u
+l=2u
 w=1u
 ng=1
 m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
@@ -497,12 +497,12 @@ C {lab_pin.sym} 3240 930 0 1 {name=l_MENR_D sig_type=std_logic lab=ear}
 C {lab_pin.sym} 3200 960 0 0 {name=l_MENR_G sig_type=std_logic lab=ear}
 C {lab_pin.sym} 3240 990 0 1 {name=l_MENR_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3240 960 0 1 {name=l_MENR_B sig_type=std_logic lab=vss}
-T {balance diode} 3260 1008 0 0 0.2 0.2 {}
+T {balance diode: matches MENS} 3260 1008 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3740 720 0 0 {name=MEM1
-l=8u
-w=1u
+l=2u
+w=0.875u
 ng=1
-m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
+m="1 as=0.525p ad=0.525p ps=2.95u pd=2.95u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -510,12 +510,12 @@ C {lab_pin.sym} 3760 690 0 1 {name=l_MEM1_D sig_type=std_logic lab=cmfb_out}
 C {lab_pin.sym} 3720 720 0 0 {name=l_MEM1_G sig_type=std_logic lab=eas}
 C {lab_pin.sym} 3760 750 0 1 {name=l_MEM1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3760 720 0 1 {name=l_MEM1_B sig_type=std_logic lab=vss}
-T {mirror 2:1, 1 of 2} 3780 768 0 0 0.2 0.2 {}
+T {mirror 1.75:1, 1 of 2} 3780 768 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3740 960 0 0 {name=MEM2
-l=8u
-w=1u
+l=2u
+w=0.875u
 ng=1
-m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
+m="1 as=0.525p ad=0.525p ps=2.95u pd=2.95u"
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -523,12 +523,12 @@ C {lab_pin.sym} 3760 930 0 1 {name=l_MEM2_D sig_type=std_logic lab=cmfb_out}
 C {lab_pin.sym} 3720 960 0 0 {name=l_MEM2_G sig_type=std_logic lab=eas}
 C {lab_pin.sym} 3760 990 0 1 {name=l_MEM2_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3760 960 0 1 {name=l_MEM2_B sig_type=std_logic lab=vss}
-T {mirror 2:1, 2 of 2} 3780 1008 0 0 0.2 0.2 {}
+T {mirror 1.75:1, 2 of 2} 3780 1008 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4260 0 0 0 {name=MEP
 l=8u
-w=1u
+w=1.75u
 ng=1
-m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u"
+m="1 as=1.05p ad=1.05p ps=4.7u pd=4.7u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -536,12 +536,12 @@ C {lab_pin.sym} 4280 30 0 1 {name=l_MEP_D sig_type=std_logic lab=c4e}
 C {lab_pin.sym} 4240 0 0 0 {name=l_MEP_G sig_type=std_logic lab=cmfb_out}
 C {lab_pin.sym} 4280 -30 0 1 {name=l_MEP_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4280 0 0 1 {name=l_MEP_B sig_type=std_logic lab=vdd}
-T {M4 diode: copy of MET, ID2/4} 4300 48 0 0 0.2 0.2 {}
+T {M4 diode: 0.44 ID2, 1.75/8 against M4's 4/8 for ID2} 4300 48 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4260 240 0 0 {name=MEPC
 l=2u
-w=2u
+w=3.5u
 ng=1
-m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u"
+m="1 as=2.1p ad=2.1p ps=8.2u pd=8.2u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -549,7 +549,7 @@ C {lab_pin.sym} 4280 270 0 1 {name=l_MEPC_D sig_type=std_logic lab=cmfb_out}
 C {lab_pin.sym} 4240 240 0 0 {name=l_MEPC_G sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 4280 210 0 1 {name=l_MEPC_S sig_type=std_logic lab=c4e}
 C {lab_pin.sym} 4280 240 0 1 {name=l_MEPC_B sig_type=std_logic lab=c4e}
-T {cascode: M3 density, same VSD as M4} 4300 288 0 0 0.2 0.2 {}
+T {cascode: twice MEP's width, same VSD as M4} 4300 288 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4780 0 0 0 {name=CCP
 model=cap_cmim
 w=56.57e-6
@@ -602,7 +602,7 @@ C {lab_pin.sym} 5820 150 0 1 {name=l_MDT2_D sig_type=std_logic lab=dt2}
 C {lab_pin.sym} 5780 120 0 0 {name=l_MDT2_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 5820 90 0 1 {name=l_MDT2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5820 120 0 1 {name=l_MDT2_B sig_type=std_logic lab=vdd}
-T {tail: copy of MET, 0.2 uA} 5840 168 0 0 0.2 0.2 {}
+T {tail: half of MET, 0.2 uA} 5840 168 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5400 360 0 0 {name=MDF
 l=8u
 w=8u
