@@ -3,6 +3,9 @@
 .include ../spice/novagm.spice
 .include fixture.spice
 
+* ngspice's .noise does not run on KLU, which the sign-off's options choose
+.option sparse
+
 * enabled, one floating differential source so that .noise refers to it
 ven en_src 0 {vdd}
 iref0 0 iref dc 2u

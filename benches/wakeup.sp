@@ -3,6 +3,10 @@
 .include ../spice/novagm.spice
 .include fixture.spice
 
+* Sparse 1.3, not the sign-off's KLU: with KLU the power-down operating point at
+* ss_cold needs ngspice's transient fallback, with Sparse it converges in DC
+.option sparse
+
 * en and the reference rise together at t_enable
 .param code=0 t_enable=5u iref_scale=1
 ven en_src 0 dc {vdd} pwl(0 0 {t_enable} 0 {t_enable+10n} {vdd})

@@ -1,10 +1,13 @@
 Design notes
 ============
 
-These notes record how the first-cut transistor circuit was sized. Every
-figure is from the schematic netlists (xschem leaf cells, SPICE above them)
-simulated in ngspice with the IHP SG13G2 models, and names the run that made
-it. None comes from a layout or from the model yet.
+These notes record how the circuit was sized and checked. The sections up to
+"Supply rejection of fc" were written on the first cut, from the schematic
+netlists (xschem leaf cells, SPICE above them) simulated in ngspice with the
+IHP SG13G2 models; where the circuit has changed since, the section says so.
+Each figure names the run that made it and says whether it comes from the
+schematic or from the extracted layout of gm_cell. None comes from the model
+yet.
 
 Transconductance and Cu
 -----------------------
@@ -153,11 +156,13 @@ Input common mode
 -----------------
 
 ``signoff sim signoff/novagm.toml input_cm --corner tt`` moves the input
-common mode away from vcm. At code 16 the passband gain is 0.86 dB at
-vcm - 60 mV, 0.19 dB at vcm and -0.15 dB at vcm + 30 mV, about -11 mdB per
-mV, so the gain stays within 0.5 dB from about vcm - 28 mV to vcm + 60 mV at
-tt. At code 31 it is 0.50, 0.10 and -0.15 dB. fc does not move. You must
-drive the inputs from the vcm pin.
+common mode away from vcm. On the first cut the passband gain at code 16 was
+0.86 dB at vcm - 60 mV, 0.19 dB at vcm and -0.15 dB at vcm + 30 mV, because Gm
+followed the input common mode through VDS of M2. The drain-reference
+follower (design review, F6 and F7) makes VDS of M2 follow the tail, and the
+gain now moves by 0.062 dB at most over the same range at the crossings
+(schematic, section Crossings). fc does not move. Drive the inputs from the
+vcm pin.
 
 Operating point
 ---------------
@@ -188,7 +193,7 @@ Supply rejection of fc
 Gm depends only on the bias currents ID2 and ID0, so fc at a fixed code holds
 against the supply when no mirror that makes them sees a drain voltage that
 follows vdd. MNB in bias_core and MFC in trim_dac are cascoded for this
-(see doc/failures/bias-supply-fc.rst). The row fc_supply bounds the change
+(design failure note "fc moved 2 % from 3.0 to 3.6 V"). The row fc_supply bounds the change
 of fc at code 16 from 3.0 to 3.6 V to 1 %. Before is the circuit without
 the cascodes but with the booster drain reference vtr, which had already
 halved the change from about 2.2 %. Run:
@@ -374,3 +379,37 @@ risk there.
      - 6 to 12
    * - cmfb
      - 154 to 171
+
+Extraction
+----------
+
+Every row simulates gm_cell's extracted layout in the ladder; bias_core and
+trim_dac stay schematics. The netlist is the project's own
+(``make pex``): Magic's flat, capacitance-only extraction with the sign-off's
+settings, in which layout/pex.py hands each rhigh body's capacitance to its
+resistor's ends and joins each chain of 40 stripes into four sections. Magic
+reports every rhigh body as a net that only capacitors touch, which leaves the
+ladder with no DC operating point once rshunt is gone (design failure note
+"Extracted ladder with no DC operating point"). The sign-off still runs
+Magic's own extraction for LVS and compares the project's netlist with the
+schematic and with Magic's capacitance. Inner nets that benches probe are
+labelled in the layout, so they keep the schematic's names.
+
+ngspice runs with KLU (``klu`` in [spice] options), which gives the same
+operating point to 1e-9 V and took 5.5 against 7.7 s for one operating
+point of the extracted filter at tt. Every operating point of the whole
+filter still needs ngspice's dynamic gmin stepping, on the schematic too.
+Nodesets of every node from a converged point made it slower, not faster.
+
+KLU has two limits. ngspice's .noise does not run on it, so the noise and
+noise_breakdown decks choose Sparse 1.3 (``.option sparse``). And at ss_cold
+the power-down operating point of the wakeup and function decks failed
+gmin and source stepping on KLU and converged only by ngspice's transient
+fallback (run ``signoff run signoff/novagm.toml`` at commit 2f93dd2). On
+Sparse, wakeup's power-down point converges in DC at ss_cold (19.18 us), so
+the wakeup deck chooses Sparse too. The function deck stays on KLU: on Sparse
+its ss_cold run had not finished after 9 minutes, against 107 s on KLU. Its
+fallback remains at ss_cold and is harmless to the figure: the deck holds
+power-down for 20 us before en rises, so the state that it measures is
+reached in the transient, and its rejection at ss_cold (42.1 dB) lies with
+the other corners' 42.3 to 42.9 dB.

@@ -180,7 +180,11 @@ figures are from the schematic unless the column says otherwise.
      - high
      - Every floating gm_cell and bias_core node is held by a switch in
        power-down, and rshunt is removed. The power-down operating point
-       converges in DC at every corner.
+       converges in DC at every corner. Without rshunt the extraction showed
+       one more kind of floating net: Magic gives each rhigh body a net that
+       only capacitors touch. The project's own extraction hands that
+       capacitance to the resistor's ends (design failure note "Extracted
+       ladder with no DC operating point").
      - ``wakeup`` at every corner, the power-down transient first.
    * - F5
      - The power-down current was averaged inside its settling.
@@ -229,7 +233,10 @@ figures are from the schematic unless the column says otherwise.
      - wakeup judges labelled inner nets of the first Gin cell (tail, vd2a,
        vd2b, c4a, c4b, bta, btb, cmr, vdl) in bands equal to their shift for a
        2 % higher reference current, bias_core's currents and the supply
-       current.
+       current. The layout labels every inner net on its first track, so the
+       extraction keeps these names. headroom still probes gm_cell's
+       devices, so it runs on the schematic only (``--schematic``), and
+       m3_headroom, its row, stands in the pending list.
      - ``wakeup`` on the extraction.
    * - G3
      - A kind-analog row fails while its bench holds a listed cell without

@@ -55,39 +55,38 @@ Building and checking
 You draw the cell with ``make layout``, which writes
 ``build/layout/gm_cell.gds``. Magic leaves EXTBlock and nSD out of the rhigh
 resistors, so ``layout/rhigh_layers.py`` adds them to the GDS afterwards.
-You check it with::
+``make pex`` then writes the netlist that every row simulates,
+``build/pex/gm_cell.spice``: Magic's flat capacitance-only extraction
+(``layout/extract.tcl``) with each rhigh body's capacitance handed to its
+resistor's ends and each chain of 40 stripes joined into four sections
+(``layout/pex.py``, design notes, section Extraction). You check the cell
+with::
 
-    signoff run signoff/gm_cell.toml --out build/run_gm_cell
+    signoff run signoff/gm_cell.toml
 
-This runs KLayout DRC, LVS, the capacitance-only extraction and the row
-gm_code16 at tt, ss_cold and ff_hot. The bench ``benches/gm_cell.sp`` holds
-gm_cell alone and makes its bias lines from the 2 uA reference through
-diode-connected kit devices. ``make layout-png`` redraws the plot above.
+This runs KLayout DRC, LVS of Magic's extraction, the comparison of the
+project's netlist with the schematic and with Magic's capacitance, the row
+gm_code16 at tt, ss_cold and ff_hot, and the planted layout fault
+layout_m2_unit_swapped, which LVS must catch. The bench
+``benches/gm_cell.sp`` holds gm_cell alone and makes its bias lines from the
+2 uA reference through diode-connected kit devices. ``make layout-png``
+redraws the plot above.
+
+Placement for the CMFB loop
+---------------------------
+
+The error amplifier (MET, MES, MER, MEP, MEPC, MENS, MENR, MEM1, MEM2) stands
+at the right ends of its rows, and its inner nets (eas, ear, eat, cms, cmr,
+c4e) have the spines nearest the cell, so their tracks are short. Every
+inner net carries a label on its first track, so the extraction keeps the
+schematic's names for the benches that probe them. What this placement
+bought, and why the error amplifier's sizes changed as well, is in the design
+failure note "CMFB phase margin lost to wiring capacitance".
 
 Results
 -------
 
-=============================== ============= =============
-Figure                          Schematic     Extracted
-=============================== ============= =============
-DRC errors                      n/a           0
-LVS                             n/a           match
-Area                            n/a           84,976 um^2
-Wiring capacitance              n/a           2,179 fF
-gm_code16 at tt                 1.061 uS      1.024 uS
-gm_code16 at ss_cold            1.215 uS      1.175 uS
-gm_code16 at ff_hot             0.857 uS      0.827 uS
-Trimmed code at tt (response)   14            15
-fc at tt (response)             9.96 kHz      9.92 kHz
-Gain at 1 kHz, tt (response)    0.038 dB      0.041 dB
-CMFB phase margin, tt (cmfb)    65.0 deg      54.5 deg
-=============================== ============= =============
-
-The schematic Gm column is from ``signoff sim signoff/gm_cell.toml gm_cell
---schematic``, the extracted one from the signoff run. The response and cmfb
-figures are from ``signoff sim signoff/novagm.toml response`` and ``cmfb``
-at tt, with and without ``--schematic``.
-
-Note that the CMFB phase margin of the extracted cell misses the 55 deg row at
-tt (54.5 deg on nodes 1 and 2, code 0), so the error-amplifier wiring must be
-shortened before the corners are run on it.
+The README's results table gives every row on the extracted cell beside the
+schematic, each from its named sign-off run. DRC, LVS and the wiring
+capacitance come from the last ``signoff run signoff/gm_cell.toml``
+(figures gm_cell.area_um2 and gm_cell.wiring_fF in its report).

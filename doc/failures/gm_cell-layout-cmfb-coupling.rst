@@ -20,8 +20,41 @@ in turn, so names that sort together are no longer neighbours. eas to ear fell
 to 1.6 fF, the wiring capacitance from 2,170 to 1,862 fF, and the margin at tt
 rose to 55.07 deg. The area grew from 53,159 to 74,681 um^2.
 
-After main's drain-reference follower was drawn (eight devices more, 2,179 fF
-of wiring), the margin at tt is 54.5 deg, below the row. The remaining loss is capacitance to
-the supplies on long nets (eas 41 fF and cmfb_in 28 fF among them), which a
-placement of the error amplifier next to the sense resistors and the M4 pair
-will shorten.
+After the drain-reference follower was drawn (eight devices more, 2,179 fF
+of wiring), the margin at tt was 54.5 deg, below the row.
+
+Second attempt, placement. The error amplifier's devices went to the right
+ends of their rows and its inner nets (eas, ear, eat, cms, cmr, c4e) got the
+spines nearest the cell. With the project's own extraction (rhigh bodies on
+their ends, see the note on the extracted ladder's operating point) this cut
+eas from 78 to 52 fF and ear from 61 to 35 fF, but the margin stayed at
+53.1 deg at tt and was 43.8 deg at ff_hot (``signoff sim -j 2 --samples 0
+signoff/novagm.toml cmfb --corner tt,ff_hot``). With every wiring capacitor
+taken out of that netlist the margin at ff_hot was 57.3 deg, so wiring costs
+13.5 deg there, and the largest single parts were eas (3.1 deg at tt),
+cmfb_out (2.9 deg), cmfb_in (2.2 deg) and the divider nets (2.2 deg).
+cmfb_in carries 27 fF to vdd from the gates of the M4 units over their well,
+which no placement removes.
+
+Third attempt, the circuit. The cause is that the error amplifier's two
+mirror poles, at eas (the diode MENS) and at cmfb_out (the diode MEP driving
+M4's gates), lie close above the CM crossover, so every femtofarad of wiring
+on them costs phase. Trials on the extracted netlist at ff_hot:
+
+- MENS, MENR and the mirror at L = 4 instead of 8: 47.0 deg.
+- Half of M4 on vbp, half on cmfb_in: 61.7 deg, but wake-up at ss_cold went
+  from 19.3 to 26.1 us, because the loop gain halves.
+- CCP and CCN 1.33 times larger: 50.2 deg, at the cost of area and wake-up.
+- M4 of a quarter of its area: 52.0 deg; M4's flicker share at ff_cold puts
+  the noise near 145 uV then (estimated from the breakdown, not simulated).
+- The error amplifier's current doubled (MET 2/8) with MEP 2/8, so that
+  M4 still carries ID2: 60.6 deg, but wake-up at ss_cold 21.0 us.
+
+The fix keeps the loop gain and moves both mirror poles up: MET 2/8 (tail
+ID2/2), the diodes MENS and MENR at 1/2, the mirror MEM1 and MEM2 at
+0.875/2 each (1.75:1), and MEP at 1.75/8 with its cascode MEPC at 3.5/2, so
+that M4's 4/8 still carries ID2 at balance. On the extracted cell the margin
+is 66.0 deg at tt and 60.0 deg at ff_hot, its worst corner, and wake-up is
+19.35 us at ss_hot, its worst corner (``signoff sim -j 4 --samples 0
+signoff/novagm.toml cmfb`` and ``wakeup`` at the five corners). The supply
+current at tt and code 31 rose by about 7 uA, to 91.5 uA against 100 uA.
