@@ -167,15 +167,66 @@ vcm pin.
 Operating point
 ---------------
 
-``signoff sim signoff/novagm.toml headroom --corner tt`` holds one cell at the
-peak of a 1 Vpp input with its outputs at vcm +- 0.29 V. At code 31 the
-smallest margins are 0.19 V on the tail MG6, 0.26 V on the high side's M3,
-0.32 V on M4 (code 16) and 0.54 V on the low side's M1. M2 on the low input
-stays 0.08 V inside the triode region at code 31 and 0.31 V at code 16.
+``signoff sim -j 1 --samples 0 --schematic signoff/novagm.toml headroom
+--corner tt`` holds one cell of the present circuit at the peak of a 1 Vpp
+input with its outputs at vcm +- 0.29 V, at codes 16 and 31 (schematic).
+The smallest margins are 0.21 V on the tail MG6, 0.26 V on the high side's
+M3, 0.31 V on the high side's M4 and 0.51 V on the low side's M1. M2 on the
+low input stays 0.06 V inside the triode region. The slow corners at 3.0 V
+leave M3 out of saturation (own row m3_headroom, in the pending list).
 
-``signoff sim signoff/novagm.toml vd2_swing --corner tt`` drives one cell with
-0.25 V peak per side at 2 kHz. The booster holds VD2 to 0.30, 0.44 and
-0.66 mVpp at codes 0, 16 and 31.
+``signoff sim -j 1 --samples 0 --schematic signoff/novagm.toml vd2_swing
+--corner tt`` drives one cell with 0.25 V peak per side at 2 kHz. VD2 swings
+by 0.63, 3.3 and 13.7 mVpp at codes 0, 16 and 31. On the first cut the
+booster held VD2 to an absolute reference and the swing was 0.30 to
+0.66 mVpp; the drain reference now follows the tail node (design review, F6),
+so VD2 moves with the tail's ripple while VDS of M2 is held.
+
+The operating point of every bench is found in DC; the section Extraction
+says where ngspice still needs gmin stepping or its transient fallback.
+
+Noise breakdown
+---------------
+
+``signoff sim -j 1 --samples 0 --schematic signoff/novagm.toml
+noise_breakdown --corner tt,ff_cold`` runs .noise from 100 Hz to 10 kHz at
+the trimmed code on the present circuit (schematic, commit d227cbb), with one
+summary figure per noise generator, combined by squares into the share of
+each device group (design review, F1 and F2). The bench groups devices by
+their schematic names, so it runs on the schematic only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (code 14)
+     - ff_cold (code 7)
+   * - Input noise (uV rms)
+     - 95.6
+     - 103.4
+   * - M4A/B, share of power (%)
+     - 44.5 (64 % of it flicker)
+     - 32.8 (60 % flicker)
+   * - Booster inputs MBOx/MBRx (%)
+     - 23.2
+     - 33.6
+   * - M2A/B (%)
+     - 21.8
+     - 18.8
+   * - Booster mirror MBNx/MBMx (%)
+     - 10.4
+     - 14.8
+   * - Everything else (%)
+     - under 0.01
+     - under 0.01
+   * - Noise at code 0 / code 31 (uV rms)
+     - 338 / 48.7
+     - 192 / 38.5
+
+The booster's share grows at the fast corners, which trim to low codes,
+where its input noise reaches the filter's input multiplied by
+gd2/gm2 = sqrt(x)/(1 - sqrt(x)) (F2). bias_core and trim_dac add nothing
+measurable.
 
 Loop-break pins
 ---------------
@@ -290,7 +341,13 @@ for example,
      - wcs, wcs
 
 Every run finished without an ngspice error. The worst value of each bench
-is given, over codes, nodes and shifts.
+is given, over codes, nodes and shifts. The booster and cmfb rows were run
+again on the present circuit (commit d227cbb, with the error amplifier
+resized for the extracted CMFB margin, schematic netlists, ngspice on KLU and
+without rshunt); the other rows are from the circuit before that change
+and before the power-down switches were added, run with rshunt. The error
+amplifier does not enter what they measure, and the switches are off in
+operation; they were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -341,15 +398,15 @@ is given, over codes, nodes and shifts.
      - 0.060
      - 0.042
    * - booster: phase margin (deg)
-     - 78.9
-     - 79.0
-     - 77.7
-     - 81.1
+     - 78.7
+     - 78.5
+     - 77.4
+     - 80.7
    * - cmfb: phase margin (deg)
-     - 66.2
-     - 58.9
-     - 62.8
-     - 66.8
+     - 75.5
+     - 70.9
+     - 73.0
+     - 75.7
 
 The only block that fails is the high-side cascode M3 on the slow corners at
 3.0 V. With the output at vcm + 0.29 V and vcm near 1.9 to 2.0 V, M4 and M3

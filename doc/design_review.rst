@@ -172,8 +172,10 @@ figures are from the schematic unless the column says otherwise.
      - high
      - The cmfb and booster benches give the open differential output a DC
        path of one resistor per node share, which the common-mode loop gain
-       does not see. The power-down nodes are clamped (F4). No bench now
-       reports the fallback.
+       does not see. The power-down nodes are clamped (F4). With the
+       extracted cell and the KLU solver, only the function deck at ss_cold
+       still reports the fallback; the design notes (section Extraction)
+       say why its figure is sound, and why wakeup runs on Sparse.
      - ``cmfb``, ``booster`` and ``wakeup`` at every corner.
    * - F4
      - rshunt gave every node 10 Tohm to ground and hid floating nets.
@@ -249,6 +251,7 @@ figures are from the schematic unless the column says otherwise.
      - Each step adds CI time.
      - medium
      - Power-down has its own short transient, faults aim at short benches,
-       and each addition was timed (see the budget table in the design
-       notes).
+       the project's own extraction keeps four sections of each resistor
+       chain, ngspice runs on KLU where it can, and each addition was timed
+       (design notes, section CI budget).
      - ``.ci/run`` on a clean clone.

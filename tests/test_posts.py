@@ -58,12 +58,12 @@ def test_hd3_fails_on_a_garbled_run(tmp_path, monkeypatch, capsys):
     assert "hd3_dbc" not in capsys.readouterr().out
 
 
-def function_run(path, stop_gain, enable_at=20e-6):
+def function_run(path, stop_gain, enable_at=20e-6, pass_gain=1.0):
     time = np.linspace(0, 1.5e-3, 150001)
     low = 0.1 * np.sin(2 * np.pi * 1e3 * time)
     high = 0.1 * np.sin(2 * np.pi * 50e3 * time)
     enable = np.where(time < enable_at, 0.0, 3.3)
-    write_wrdata(path, time, low + stop_gain * high, low + high, enable)
+    write_wrdata(path, time, pass_gain * low + stop_gain * high, low + high, enable)
 
 
 @pytest.mark.parametrize("stop_gain, reject_db", [(0.01, 40.0), (0.02, 33.98)])
@@ -74,6 +74,25 @@ def test_function_rejection(tmp_path, monkeypatch, capsys, stop_gain, reject_db)
     values = figures(capsys.readouterr().out)
     assert values["level_1k_db"] == pytest.approx(0.0, abs=0.01)
     assert values["reject_db"] == pytest.approx(reject_db, abs=0.05)
+
+
+@pytest.mark.parametrize("pass_gain, reject_db", [(0.5, 33.98 - 6.02 + 3.0), (0.9, 39.08)])
+def test_function_charges_a_lost_passband(tmp_path, monkeypatch, capsys, pass_gain, reject_db):
+    # 1 kHz at -6.02 dB loses 3.02 dB past the allowance, at -0.92 dB nothing
+    function_run(tmp_path / "function.txt", 0.01, pass_gain=pass_gain)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench_function.main() == 0
+    values = figures(capsys.readouterr().out)
+    assert values["reject_db"] == pytest.approx(reject_db, abs=0.05)
+
+
+def test_function_fails_a_dead_output(tmp_path, monkeypatch, capsys):
+    # both tones 150 dB down keep a 40 dB ratio, which must not pass 30 dB
+    function_run(tmp_path / "function.txt", 0.01 * 10 ** (-150 / 20), pass_gain=10 ** (-150 / 20))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench_function.main() == 0
+    values = figures(capsys.readouterr().out)
+    assert values["reject_db"] < -100
 
 
 def test_function_needs_a_start_in_power_down(tmp_path, monkeypatch, capsys):

@@ -13,6 +13,7 @@ PASS_HZ = 1e3
 STOP_HZ = 50e3
 WINDOW_START_S = 0.5e-3
 WINDOW_S = 1e-3
+PASSBAND_LOSS_DB = 3.0
 
 
 def level_db(time, output, source, freq):
@@ -40,7 +41,11 @@ def run():
     progress(f"function: 1 kHz {passed:.2f} dB, 50 kHz {stopped:.2f} dB")
     print(f"level_1k_db = {number(passed)}")
     print(f"level_50k_db = {number(stopped)}")
-    print(f"reject_db = {number(passed - stopped)}")
+
+    # charge any loss of the 1 kHz tone beyond 3 dB against the rejection,
+    # because a dead output would otherwise keep the ratio of its two residues
+    lost = max(0.0, -PASSBAND_LOSS_DB - passed)
+    print(f"reject_db = {number(passed - stopped - lost)}")
     return 0
 
 
