@@ -82,7 +82,7 @@ The CI time of each part is in the design notes, section "CI budget".
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf schematics: gm_cell, bias_core, trim_dac |
+| xschem/ | leaf schematics (gm_cell, bias_core, trim_dac) and the gm_cell symbol |
 | spice/ | ladder and top level |
 | benches/ | ngspice testbenches and their shared fixtures |
 | src/novagm/ | measurement code: ngspice output, fc extraction, worst case, tone projection, trim procedure, command benches |
