@@ -15,4 +15,4 @@ rejection, so a healthy filter (passband within 0.5 dB) reads as before and
 the faulted one reads -26.7 dB at tt (``signoff sim -j 1 --samples 0
 signoff/novagm.toml function --corner tt`` on a patched copy). The same patch
 is also judged by passband_gain, as the fault cmfb_inputs_swapped_gain, which
-reads -71 to -90 dB under it.
+reads -71 to -90 dB under it at the five corners on the schematic.
