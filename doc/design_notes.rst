@@ -470,3 +470,55 @@ fallback remains at ss_cold and is harmless to the figure: the deck holds
 power-down for 20 us before en rises, so the state that it measures is
 reached in the transient, and its rejection at ss_cold (42.1 dB) lies with
 the other corners' 42.3 to 42.9 dB.
+
+CI budget
+---------
+
+CI runs pytest, then ``signoff run`` on signoff/gm_cell.toml and on
+signoff/novagm.toml. The table gives the time of each bench in the extracted
+run at commit d227cbb (``signoff run -j 4 signoff/novagm.toml``, beside the
+schematic run on the other four threads), summed over its runs from the
+files that each run wrote. The whole run took 136 CPU-minutes of user time
+and 37 minutes of wall time in that shared setting; the first extracted run,
+alone on eight threads, took 16.8 minutes of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - codes (5 corners and 20 mismatch samples, 32 operating points each)
+     - 25
+     - 56.5
+   * - wakeup (Sparse)
+     - 5
+     - 19.4
+   * - trim
+     - 15
+     - 17.4
+   * - response
+     - 25
+     - 12.4
+   * - noise (Sparse)
+     - 5
+     - 9.2
+   * - function
+     - 5
+     - 8.9
+   * - hd3
+     - 10
+     - 8.9
+   * - offset, gm_pair, supply, cmfb, booster, drift, headroom
+     - 61
+     - 6.9
+   * - the two CMFB faults (function at tt, response at five corners)
+     - 6
+     - 2.5
+
+Three changes kept the extracted ladder inside the budget. The project's
+extraction joins each chain of 40 resistor stripes into four sections, which
+took response at tt from 65 to 38 s of one thread. KLU took one operating
+point of the extracted filter from 7.7 to 5.5 s. And the extracted ladder no
+longer needs gmin stepping through 820 floating body nets, where the first
+extracted response run was stopped after 447 s.

@@ -22,6 +22,15 @@ def test_worst_follows_the_limit():
 
 
 @pytest.mark.parametrize("order", [1, -1])
+def test_typical_is_the_worst_at_tt(order):
+    rows = [("gain", "tt", 0.1, "dB", "schematic"), ("gain", "tt", -0.3, "dB", "schematic"),
+            ("gain", "ff_hot", 0.2, "dB", "schematic")][::order]
+    typical, (value, where, met) = results.summary(GAIN, rows)
+    assert typical == -0.3
+    assert (value, where) == (-0.3, "tt")
+
+
+@pytest.mark.parametrize("order", [1, -1])
 def test_worst_in_both_orders(order):
     rows = [("gain", "a", 0.45, "dB", "schematic"), ("gain", "b", -0.2, "dB", "schematic")][::order]
     _, (value, where, met) = results.summary(GAIN, rows)
@@ -32,7 +41,7 @@ def test_table_marks_a_miss_and_an_absent_run():
     values = results.read_values(CASES / "values_run.csv")
     text = results.table([GAIN, {"name": "noise", "max": 120.0, "unit": "uV"}], [("Schematic", values)])
     assert "| gain | -0.5 to 0.5 dB | 0.1 | 0.6 at tt sample 1, missed |" in text
-    assert "| noise | 120 uV or less |  | not run |" in text
+    assert "| noise | 120 uV or less |  | no value |" in text
 
 
 @pytest.mark.parametrize("case", ["values_run_garbled.csv", "empty.dat", "missing.csv"])

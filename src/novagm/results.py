@@ -74,10 +74,12 @@ def summary(spec, values):
     found = [(value, where) for row, where, value, unit, netlist in values if row == spec["name"]]
     if not found:
         return None, None
-    typical = [value for value, where in found if where == "tt"]
+    # a row with several values at tt (codes, nodes) shows its worst there
+    at_typical = [(value, where) for value, where in found if where == "tt"]
+    typical = worst(at_typical, spec.get("min"), spec.get("max"))[0] if at_typical else None
     value, where = worst(found, spec.get("min"), spec.get("max"))
     met = margin(value, spec.get("min"), spec.get("max")) >= 0
-    return (typical[0] if typical else None), (value, where, met)
+    return typical, (value, where, met)
 
 
 def cell(value):
@@ -86,7 +88,7 @@ def cell(value):
 
 def worst_cell(entry):
     if entry is None:
-        return "not run"
+        return "no value"
     value, where, met = entry
     return f"{value:.4g} at {where}" + ("" if met else ", missed")
 
