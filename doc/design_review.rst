@@ -154,9 +154,11 @@ figures are from the schematic unless the column says otherwise.
        booster inputs 22 % and M2 12 %.
      - high
      - M4 at 4/8 with 4.8 pF CM compensation, booster inputs 8/8, mirror
-       1/32, tail current four times higher, 1.6 pF booster capacitors. Now
-       94 uV at tt and 108 uV at ff_cold, where M4 carries 32 %, the booster
-       50 % and M2 18 %. The 80 uV stretch is not met.
+       1/32, tail current four times higher, 1.6 pF booster capacitors. On
+       the extracted cell the noise is 94.7 uV at tt and 102.8 uV at ff_hot,
+       its worst corner (``signoff run signoff/novagm.toml``, commit d227cbb).
+       At ff_cold M4 carries 33 %, the booster 48 % and M2 19 % (schematic).
+       The 80 uV stretch is not met.
      - ``noise_breakdown`` at tt and ff_cold, ``noise`` at every corner.
    * - F2
      - The booster's input noise reaches the input multiplied by
@@ -201,9 +203,10 @@ figures are from the schematic unless the column says otherwise.
        absolute voltage the ripple reached VDS.
      - high
      - The booster reference follows the tail, vdl = vd2 + tail - vtr, by a
-       differential-difference follower in each cell. Now -42.5 dBc at
-       ff_cold and -41.6 dBc at ss_cold code 0, the worst corners, and
-       -40.1 dBc in the worst mismatch sample.
+       differential-difference follower in each cell. On the extracted cell
+       HD3 is -46.1 dBc at tt and -41.5 dBc at ff_cold, the worst corner, and
+       -45.7 dBc in the worst of the hd3_mismatch samples (commit d227cbb).
+       The aim of 3 dB of margin is not reached at ff_cold.
      - ``hd3`` at every corner, trimmed code and code 0, and
        ``hd3_mismatch``.
    * - F7
@@ -211,8 +214,11 @@ figures are from the schematic unless the column says otherwise.
        common mode, and the node common modes sit 8 mV above vcm.
      - medium
      - The same follower makes VDS of M2 independent of the input common
-       mode. The gain is 0.008 dB at tt and within -0.21 to 0.17 dB over
-       20 samples. Gm of two cells on one bias differs by 1.2 % (sigma) at
+       mode. On the first layout the gain was 0.04 dB at tt. After the error
+       amplifier was resized for the extracted CMFB margin it is 0.11 dB at
+       tt, 0.19 dB at ff_hot and 0.30 dB in the worst of 20 mismatch samples
+       on the extracted cell (commit d227cbb); the cause of that rise is not
+       yet traced. Gm of two cells on one bias differs by 1.2 % (sigma) at
        code 16.
      - ``response`` with ``passband_gain_mismatch``, and the own row
        ``gm_pair_mismatch`` on 20 samples.
