@@ -58,3 +58,12 @@ is 66.0 deg at tt and 60.0 deg at ff_hot, its worst corner, and wake-up is
 19.35 us at ss_hot, its worst corner (``signoff sim -j 4 --samples 0
 signoff/novagm.toml cmfb`` and ``wakeup`` at the five corners). The supply
 current at tt and code 31 rose by about 7 uA, to 91.5 uA against 100 uA.
+
+The error amplifier's mirror at L = 2 has a cost. MEM's drain sits near
+2.2 V and MENS's near 0.7 V, so channel-length modulation gives the mirror a
+systematic offset. With a cell's outputs held at vcm (``signoff sim
+--schematic signoff/gm_cell.toml gm_cell``) Gm at code 16 falls from 0.861 uS
+(L = 8) to 0.829 uS at ff_hot, and the extracted cell reads 0.799 uS, under
+the own row gm_code16. The mirror at L = 4 gives 0.852 uS and the same CMFB
+margin (59.6 deg at ff_hot), but wake-up on the extracted cell becomes
+20.75 us at ss_cold and 19.52 us at ss_hot, so L = 2 stays.
