@@ -475,7 +475,10 @@ CI budget
 ---------
 
 CI runs pytest, then ``signoff run`` on signoff/gm_cell.toml and on
-signoff/novagm.toml. The table gives the time of each bench in the extracted
+signoff/novagm.toml. On a clean clone at commit 17ccf01, with an empty HOME,
+``.ci/run`` took 22.5 minutes of wall time on eight cores and 139.5
+CPU-minutes of user time (5.1 of system time), against the budget of 30
+minutes and 180 CPU-minutes. The table gives the time of each bench in the extracted
 run at commit d227cbb (``signoff run -j 4 signoff/novagm.toml``, beside the
 schematic run on the other four threads), summed over its runs from the
 files that each run wrote. The whole run took 136 CPU-minutes of user time

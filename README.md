@@ -105,7 +105,8 @@ make layout-png   # redraw doc/gm_cell_layout.png
 make check        # pytest, then signoff run on every configuration, then the pending list
 ```
 
-The block benches are run by hand, for example
+`make check` takes about 23 minutes on eight cores. The block benches are
+run by hand, for example
 `signoff sim signoff/novagm.toml headroom --corner ss_cold --schematic`.
 The CI time of each part is in the design notes, section "CI budget".
 
