@@ -452,9 +452,10 @@ Magic's own extraction for LVS and compares the project's netlist with the
 schematic and with Magic's capacitance. Inner nets that benches probe are
 labelled in the layout, so they keep the schematic's names.
 
-ngspice runs with KLU (``klu`` in [spice] options), which gives the same
-operating point to 1e-9 V and took 5.5 against 7.7 s for one operating
-point of the extracted filter at tt. Every operating point of the whole
+ngspice runs with KLU (``klu`` in [spice] options). On the codes deck of
+the extracted filter at tt (code 16 and code 0, one ``op`` each, run by hand
+with ngspice outside the sign-off), KLU gave the same operating point to
+1e-9 V and took 5.5 against 7.7 s for each. Every operating point of the whole
 filter still needs ngspice's dynamic gmin stepping, on the schematic too.
 Nodesets of every node from a converged point made it slower, not faster.
 
@@ -521,7 +522,8 @@ alone on eight threads, took 16.8 minutes of wall time.
 
 Three changes kept the extracted ladder inside the budget. The project's
 extraction joins each chain of 40 resistor stripes into four sections, which
-took response at tt from 65 to 38 s of one thread. KLU took one operating
+took the response deck at tt on the extracted cell from 65 to 38 s of one
+thread (run by hand with ngspice). KLU took one operating
 point of the extracted filter from 7.7 to 5.5 s. And the extracted ladder no
 longer needs gmin stepping through 820 floating body nets, where the first
 extracted response run was stopped after 447 s.

@@ -491,18 +491,25 @@ foreach row $placed_tiles {
     incr r
 }
 
-# stop on two stubs of different nets that overlap
-set clashes {}
+# every pair of stubs that share a channel
+set stub_pairs {}
 foreach channel [array names stubs_in] {
     set list $stubs_in($channel)
     for {set i 0} {$i < [llength $list]} {incr i} {
-        lassign [lindex $list $i] xa la ha na
         for {set j [expr {$i + 1}]} {$j < [llength $list]} {incr j} {
-            lassign [lindex $list $j] xb lb hb nb
-            if {$na ne $nb && abs($xa - $xb) < 0.7 && $la < $hb + 0.4 && $lb < $ha + 0.4} {
-                lappend clashes "channel $channel: $na and $nb at x $xa and $xb"
-            }
+            lappend stub_pairs [list $channel [lindex $list $i] [lindex $list $j]]
         }
+    }
+}
+
+# stop on two stubs of different nets that overlap
+set clashes {}
+foreach pair $stub_pairs {
+    lassign $pair channel a b
+    lassign $a xa la ha na
+    lassign $b xb lb hb nb
+    if {$na ne $nb && abs($xa - $xb) < 0.7 && $la < $hb + 0.4 && $lb < $ha + 0.4} {
+        lappend clashes "channel $channel: $na and $nb at x $xa and $xb"
     }
 }
 if {[llength $clashes]} {
@@ -510,20 +517,16 @@ if {[llength $clashes]} {
 }
 
 # fill the notch between two stubs of one net that land side by side (M2.b)
-foreach channel [array names stubs_in] {
-    set list $stubs_in($channel)
-    for {set i 0} {$i < [llength $list]} {incr i} {
-        lassign [lindex $list $i] xa la ha na
-        for {set j [expr {$i + 1}]} {$j < [llength $list]} {incr j} {
-            lassign [lindex $list $j] xb lb hb nb
-            set gap [expr {abs($xa - $xb) - 0.3}]
-            # stubs end 0.2 um past their track, on the via landing
-            set low [expr {max($la, $lb) - 0.2}]
-            set high [expr {min($ha, $hb) + 0.2}]
-            if {$na eq $nb && $gap > 0 && $gap < 0.21 && $high > $low} {
-                rect metal2 [expr {min($xa, $xb) + 0.15}] $low [expr {max($xa, $xb) - 0.15}] $high
-            }
-        }
+foreach pair $stub_pairs {
+    lassign $pair channel a b
+    lassign $a xa la ha na
+    lassign $b xb lb hb nb
+    set gap [expr {abs($xa - $xb) - 0.3}]
+    # stubs end 0.2 um past their track, on the via landing
+    set low [expr {max($la, $lb) - 0.2}]
+    set high [expr {min($ha, $hb) + 0.2}]
+    if {$na eq $nb && $gap > 0 && $gap < 0.21 && $high > $low} {
+        rect metal2 [expr {min($xa, $xb) + 0.15}] $low [expr {max($xa, $xb) - 0.15}] $high
     }
 }
 

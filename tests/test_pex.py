@@ -12,7 +12,7 @@ pex = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(pex)
 
 
-def run(ext="pex_chain.ext", magic="pex_chain.magic.spice", schematic="pex_schematic.spice", sections=2):
+def run(ext="pex_chain_devices.txt", magic="pex_chain_netlist.spice", schematic="pex_schematic.spice", sections=2):
     return pex.reduce((CASES / ext).read_text(), (CASES / magic).read_text(),
                       (CASES / schematic).read_text(), "gm_cell", sections)
 
@@ -60,12 +60,12 @@ def test_one_section_per_stripe_keeps_every_stripe():
 
 def test_garbled_capacitance_fails():
     with pytest.raises(ValueError, match="capacitance"):
-        run(magic="pex_chain_garbled.magic.spice")
+        run(magic="pex_chain_netlist_garbled.spice")
 
 
 def test_rhigh_record_without_an_end_fails():
     with pytest.raises(ValueError, match="rhigh"):
-        run(ext="pex_chain_garbled.ext")
+        run(ext="pex_chain_devices_garbled.txt")
 
 
 def test_pins_that_differ_from_the_schematic_fail():

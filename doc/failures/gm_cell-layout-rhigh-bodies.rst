@@ -24,6 +24,7 @@ chain of 40 stripes into four sections, spreading each inner net's
 capacitance over its section's ends by its place along it. Every device other
 than the stripes, every net, and 2,203 of Magic's 2,219 fF stay (the 15 fF
 left out lay between a body and its own ends, or between two ends that the
-join makes one net). Response at tt then takes 38 s of one thread, against
-65 s with all 80 stripes kept, and gives the same fc and gain to 0.4 Hz and
+join makes one net). The response deck at tt, run by hand with ngspice on the
+extracted cell, then takes 38 s of one thread, against 65 s with all 80
+stripes kept, and gives the same fc and gain to 0.4 Hz and
 1e-6 dB.

@@ -17,8 +17,8 @@ These inputs were written for the project's own tests.
 | noise_summary_short.txt | noise_summary.txt with M2B's total halved, so that the generators no longer add to the total |
 | values_run.csv | hand-written spec/values.csv in the form that `signoff run` writes, with known worst cases |
 | values_run_garbled.csv | values_run.csv with one value of line 3 broken by the letter x |
-| pex_chain.ext | hand-written Magic device records: a chain of four rhigh stripes a-n1-n2-n3-c with bodies b1 to b4, and one nmos |
-| pex_chain.magic.spice | hand-written ext2spice netlist of that chain, with body capacitors of 4 fF and 1 fF and a FLOATING mark |
-| pex_chain_garbled.magic.spice | pex_chain.magic.spice with the value of C2 broken by the letter l |
-| pex_chain_garbled.ext | pex_chain.ext with one end of the first stripe left out |
+| pex_chain_devices.txt | hand-written lines in the form of Magic's device records (not an extraction): a chain of four rhigh stripes a-n1-n2-n3-c with bodies b1 to b4, and one nmos |
+| pex_chain_netlist.spice | hand-written ext2spice netlist of that chain, with body capacitors of 4 fF and 1 fF and a FLOATING mark |
+| pex_chain_netlist_garbled.spice | pex_chain_netlist.spice with the value of C2 broken by the letter l |
+| pex_chain_devices_garbled.txt | pex_chain_devices.txt with one end of the first stripe left out |
 | pex_schematic.spice, pex_schematic_more.spice | hand-written .subckt lines with the pins in another order, and with one pin more |
