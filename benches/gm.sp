@@ -4,8 +4,12 @@
 * one cell, inputs around vcm, outputs held at vcm by sources that read the current
 vip inp vcm dc 0 ac {0.5*drive_in}
 vin inn vcm dc 0 ac {-0.5*drive_in}
-vop outp vcm dc 0 ac {0.5*drive_out}
-von outn vcm dc 0 ac {-0.5*drive_out}
+vop outp vcmo dc 0 ac {0.5*drive_out}
+von outn vcmo dc 0 ac {-0.5*drive_out}
+
+* hold the outputs from a buffered copy of vcm, because with the CM loop open the
+* cell's CM current would otherwise flow into the vcm followers and move vcm
+evcmo vcmo 0 vcm 0 1
 .param drive_in=1 drive_out=0
 xcell inp inn outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cm cm ba ba bb bb vtr en enb gm_cell
 

@@ -48,8 +48,12 @@ xmvt vtr vbf vss vss sg13_hv_nmos w=7.12u l=4u ng=1 m=1 as=4.272p ad=4.272p ps=1
 * the cell, inputs around vcm, outputs held at vcm by sources that read the current
 vip inp vcm dc 0 ac 0.5
 vin inn vcm dc 0 ac -0.5
-vop outp vcm dc 0
-von outn vcm dc 0
+vop outp vcmo dc 0
+von outn vcmo dc 0
+
+* hold the outputs from a buffered copy of vcm, because with the CM loop open the
+* cell's CM current would otherwise flow into the vcm followers and move vcm
+evcmo vcmo 0 vcm 0 1
 * enabled: the power-down switches are logic, not bias
 ven en 0 {vdd}
 venb enb 0 0

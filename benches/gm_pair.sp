@@ -4,10 +4,14 @@
 * two cells, inputs around vcm, outputs held at vcm by sources that read the current
 vip inp vcm dc 0 ac 0.5
 vin inn vcm dc 0 ac -0.5
-vopa outpa vcm dc 0
-vona outna vcm dc 0
-vopb outpb vcm dc 0
-vonb outnb vcm dc 0
+vopa outpa vcmo dc 0
+vona outna vcmo dc 0
+vopb outpb vcmo dc 0
+vonb outnb vcmo dc 0
+
+* hold the outputs from a buffered copy of vcm, because with the CM loop open the
+* cell's CM current would otherwise flow into the vcm followers and move vcm
+evcmo vcmo 0 vcm 0 1
 xcella inp inn outpa outna vd2 vtn vbp vbpc vbf vcm vdd vss cma cma baa baa bba bba vtr en enb gm_cell
 xcellb inp inn outpb outnb vd2 vtn vbp vbpc vbf vcm vdd vss cmb cmb bab bab bbb bbb vtr en enb gm_cell
 

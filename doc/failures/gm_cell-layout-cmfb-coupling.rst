@@ -59,11 +59,9 @@ is 66.0 deg at tt and 60.0 deg at ff_hot, its worst corner, and wake-up is
 signoff/novagm.toml cmfb`` and ``wakeup`` at the five corners). The supply
 current at tt and code 31 rose by about 7 uA, to 91.5 uA against 100 uA.
 
-The error amplifier's mirror at L = 2 has a cost. MEM's drain sits near
-2.2 V and MENS's near 0.7 V, so channel-length modulation gives the mirror a
-systematic offset. With a cell's outputs held at vcm (``signoff sim
---schematic signoff/gm_cell.toml gm_cell``) Gm at code 16 falls from 0.861 uS
-(L = 8) to 0.829 uS at ff_hot, and the extracted cell reads 0.799 uS, under
-the own row gm_code16. The mirror at L = 4 gives 0.852 uS and the same CMFB
-margin (59.6 deg at ff_hot), but wake-up on the extracted cell becomes
-20.75 us at ss_cold and 19.52 us at ss_hot, so L = 2 stays.
+The error amplifier's mirror at L = 2 carries a systematic offset, because
+MEM's drain sits near 2.2 V and MENS's near 0.7 V. In the closed CM loop it
+is a small shift of the output common mode. It once seemed to lower Gm at
+code 16 (0.799 uS at ff_hot on the extracted cell, 0.852 uS with the mirror
+at L = 4, which took wake-up at ss_cold to 20.75 us). That drop was the
+bench's own vcm moving, see "Gm bench moved its own vcm", so L = 2 stays.
