@@ -57,7 +57,7 @@ spiceprefix=X
 C {lab_pin.sym} 320 0 0 1 {name=l_M4A_G sig_type=std_logic lab=cmfb_in}
 C {lab_pin.sym} 280 -30 1 0 {name=l_M4A_S sig_type=std_logic lab=vdd}
 T {load: 32 um2 for flicker, CMFB driven} 288 36 0 0 0.2 0.2 {}
-T {1.4 uA} 274 36 0 1 0.2 0.2 {layer=4}
+T {1.1 uA} 274 36 0 1 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 130 0 1 {name=M3A
 l=2u
 w=8u
@@ -68,7 +68,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 320 130 0 1 {name=l_M3A_G sig_type=std_logic lab=vbpc}
 T {cascode: wide, own well, 0.5 V on M4} 288 166 0 0 0.2 0.2 {}
-T {1.4 uA} 274 166 0 1 0.2 0.2 {layer=4}
+T {1.1 uA} 274 166 0 1 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 280 0 1 {name=M1A
 l=2u
 w=4u
@@ -116,7 +116,7 @@ spiceprefix=X
 C {lab_pin.sym} 680 0 0 0 {name=l_M4B_G sig_type=std_logic lab=cmfb_in}
 C {lab_pin.sym} 720 -30 1 0 {name=l_M4B_S sig_type=std_logic lab=vdd}
 T {load: 32 um2 for flicker, CMFB driven} 728 36 0 0 0.2 0.2 {}
-T {1.4 uA} 714 36 0 1 0.2 0.2 {layer=4}
+T {1.1 uA} 714 36 0 1 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 130 0 0 {name=M3B
 l=2u
 w=8u
@@ -127,7 +127,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 680 130 0 0 {name=l_M3B_G sig_type=std_logic lab=vbpc}
 T {cascode: wide, own well, 0.5 V on M4} 728 166 0 0 0.2 0.2 {}
-T {1.4 uA} 714 166 0 1 0.2 0.2 {layer=4}
+T {1.1 uA} 714 166 0 1 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 280 0 0 {name=M1B
 l=2u
 w=4u
@@ -498,7 +498,7 @@ spiceprefix=X
 C {lab_pin.sym} 4180 300 0 0 {name=l_MEP_G sig_type=std_logic lab=cmfb_out}
 C {lab_pin.sym} 4220 270 1 0 {name=l_MEP_S sig_type=std_logic lab=vdd}
 T {M4 diode: 0.44 ID2, 1.75/8 against M4's 4/8 for ID2} 4228 336 0 0 0.2 0.2 {}
-T {0.61 uA} 4214 336 0 1 0.2 0.2 {layer=4}
+T {0.50 uA} 4214 336 0 1 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 430 0 0 {name=MEPC
 l=2u
 w=3.5u
@@ -509,7 +509,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4180 430 0 0 {name=l_MEPC_G sig_type=std_logic lab=vbpc}
 T {cascode: twice MEP's width, same VSD as M4} 4228 466 0 0 0.2 0.2 {}
-T {0.61 uA} 4214 466 0 1 0.2 0.2 {layer=4}
+T {0.50 uA} 4214 466 0 1 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 1090 220 0 0 {name=CCP
 model=cap_cmim
 w=56.57e-6
@@ -538,7 +538,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -40 790 0 0 {name=l_MDT1_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 0 760 1 0 {name=l_MDT1_S sig_type=std_logic lab=vdd}
-T {tail: 1.25 x MDT2, 0.27 uA} 8 826 0 0 0.2 0.2 {}
+T {tail: 1.25 x MDT2, 0.39 uA} 8 826 0 0 0.2 0.2 {}
 T {0.39 uA} -6 826 0 1 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 790 0 0 {name=MDT2
 l=8u
@@ -550,7 +550,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 800 790 0 0 {name=l_MDT2_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 840 760 1 0 {name=l_MDT2_S sig_type=std_logic lab=vdd}
-T {tail: half of MET, 0.2 uA} 848 826 0 0 0.2 0.2 {}
+T {tail: half of MET, 0.31 uA} 848 826 0 0 0.2 0.2 {}
 T {0.31 uA} 834 826 0 1 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} -320 930 0 0 {name=MDF
 l=8u
