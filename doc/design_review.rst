@@ -217,12 +217,13 @@ figures are from the schematic unless the column says otherwise.
        mode. On the first layout the gain was 0.04 dB at tt. After the error
        amplifier was resized for the extracted CMFB margin it is 0.11 dB at
        tt, 0.19 dB at ff_hot and 0.30 dB in the worst of 20 mismatch samples
-       on the extracted cell (commit d227cbb). What raised it is not yet shown.
-       The error amplifier's mirror at L = 2 was suspected, because a cell's
-       Gm at code 16 fell by 2.8 % with its outputs held. That fall came from
-       the bench, whose held outputs fed the cell's CM current into vcm (see
-       the failure note "Gm bench moved its own vcm"). Gm of two cells on
-       one bias differs by 1.2 % (sigma) at code 16.
+       on the extracted cell (commit d227cbb). The rise comes from the output
+       common mode, which the CM loop holds 19 to 72 mV above vcm, while
+       Gm falls by about 1 % for every 30 mV of input common mode
+       (``cm_offset`` at the five corners, design notes, section Output
+       common mode). The offset is the error amplifier's, and was left
+       because the gain is inside its limit. Gm of two cells on one bias
+       differs by 1.2 % (sigma) at code 16.
      - ``response`` with ``passband_gain_mismatch``, and the own row
        ``gm_pair_mismatch`` on 20 samples.
    * - F8
