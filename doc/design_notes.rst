@@ -167,59 +167,61 @@ vcm pin.
 Output common mode
 ------------------
 
-The CM loop does not hold the outputs exactly at vcm. ``signoff sim -j 4
-signoff/novagm.toml cm_offset`` closes one cell's CM loop as a termination
-(each output drives the opposite input) and reports how far its output common
-mode sits above vcm, at code 16. The same bench steps the input common mode of
-a second cell, whose outputs are held, and reports the change of Gm. The
-figures below are from the extracted cell, run at the five corners on the
-commit that added the bench.
+The CM loop does not hold the outputs exactly at vcm. ``signoff sim -j 2
+--samples 0 signoff/novagm.toml cm_offset`` closes one cell's CM loop as a
+termination (each output drives the opposite input) and reports how far its
+output common mode sits above vcm, at code 16. The same bench steps the input
+common mode of a second cell, whose outputs are held, and reports the change
+of Gm. The figures are from the extracted cell, before and after the
+drain-reference follower was given unit gain (failure note "Drain-reference
+follower gain below one").
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Output CM above vcm (mV)
-     - Gm change at +30 mV input CM (%)
-     - Gm change at +70 mV input CM (%)
+     - Gm change at +30 mV, follower gain 0.87 (%)
+     - Gm change at +30 mV, unit gain (%)
    * - tt
      - 33.7
      - -1.02
-     - -2.37
+     - -0.09
    * - ss_cold
-     - 18.8
+     - 18.9
      - -1.02
-     - -2.37
+     - -0.09
    * - ss_hot
-     - 35.8
+     - 35.9
      - -1.03
-     - -2.40
+     - -0.19
    * - ff_cold
      - 38.7
      - -0.94
-     - -2.20
+     - +0.04
    * - ff_hot
-     - 72.1
+     - 72.0
      - -0.93
-     - -2.19
+     - -0.06
 
-Every cell but Gin reads a ladder node, so its Gm is lower than Gin's by the
-product of the two columns, and the passband gain rises by as much. That
-predicts 0.10 dB at tt and 0.19 dB at ff_hot, against the 0.11 and 0.19 dB
-that ``response`` gave on the extracted cell at commit d227cbb.
+Every cell but Gin reads a ladder node, so its Gm differs from Gin's by the
+product of the first two columns, and the passband gain by as much. With the
+follower's gain at 0.87 that predicted 0.10 dB at tt and 0.19 dB at ff_hot,
+as ``response`` gave on the extracted cell at commit d227cbb. At unit gain the
+product is under 0.05 % at every corner.
 
-The offset has two sources in the error amplifier. Its device currents were
-read on the schematic at tt and ff_hot, from probes added to a scratch copy of
-a closed-loop cell's deck that is not committed. The mirror MEM at L = 2 gives 2.03 times MENS's current
-instead of 1.75, from channel-length modulation (MEM's drain near 2.2 V,
-MENS's near 0.7 V). The tail MET is a vbp unit while the M4 current it must
-balance is ID2 from vtn, and their ratio rises from 0.50 at ss_cold to 0.66 at
-ff_hot. At ff_hot MENS carries 0.25 uA and MENR 0.49 uA, so the pair needs
-56 mV at its inputs (the sense column ``sense_offset_mv``). A tail made from a
-vtn unit, and MEM narrowed by the mirror's error, would remove most of it.
-That change was not made, because the gain is inside its limit and the
-change moves the CMFB margin and wake-up time that the extracted cell only
-just meets.
+The offset itself has two sources in the error amplifier. Its device currents
+were read on the schematic at tt and ff_hot, from probes added to a scratch
+copy of a closed-loop cell's deck that is not committed. The mirror MEM at
+L = 2 gives 2.03 times MENS's current instead of 1.75, from channel-length
+modulation (MEM's drain near 2.2 V, MENS's near 0.7 V). The tail MET is a vbp
+unit while the M4 current it must balance is ID2 from vtn, and their ratio
+rises from 0.50 at ss_cold to 0.66 at ff_hot. At ff_hot MENS carries 0.25 uA
+and MENR 0.49 uA, so the pair needs 56 mV at its inputs (``sense_offset_mv``).
+A tail made from a vtn unit, and MEM narrowed by the mirror's error, would
+remove most of it. That was not done, because it moves the CMFB margin and
+the wake-up time, which the extracted cell meets with little to spare, and
+the offset no longer costs gain.
 
 Operating point
 ---------------

@@ -154,7 +154,8 @@ figures are from the schematic unless the column says otherwise.
        booster inputs 22 % and M2 12 %.
      - high
      - M4 at 4/8 with 4.8 pF CM compensation, booster inputs 8/8, mirror
-       1/32, tail current four times higher, 1.6 pF booster capacitors. On
+       1/32, tail current four times higher, 1.6 pF booster capacitors (now
+       1.2 pF, for wake-up, see F6). On
        the extracted cell the noise is 94.7 uV at tt and 102.8 uV at ff_hot,
        its worst corner (``signoff run signoff/novagm.toml``, commit d227cbb).
        At ff_cold M4 carries 33 %, the booster 48 % and M2 19 % (schematic).
@@ -204,9 +205,14 @@ figures are from the schematic unless the column says otherwise.
      - high
      - The booster reference follows the tail, vdl = vd2 + tail - vtr, by a
        differential-difference follower in each cell. On the extracted cell
-       HD3 is -46.1 dBc at tt and -41.5 dBc at ff_cold, the worst corner, and
-       -45.7 dBc in the worst of the hd3_mismatch samples (commit d227cbb).
-       The aim of 3 dB of margin is not reached at ff_cold.
+       HD3 was -46.1 dBc at tt and -41.5 dBc at ff_cold, the worst corner,
+       and -45.7 dBc in the worst of the hd3_mismatch samples (commit
+       d227cbb). The follower's gain was 0.87, so 13 % of the ripple still
+       reached VDS. With its feedback pair at W/L 2/3 the gain is one, and
+       HD3 at ff_cold is -43.0 dBc on the extracted cell, which meets the aim
+       of 3 dB of margin there (``signoff sim -j 1 --samples 0
+       signoff/novagm.toml hd3 --corner ff_cold``; failure note "Drain-reference
+       follower gain below one").
      - ``hd3`` at every corner, trimmed code and code 0, and
        ``hd3_mismatch``.
    * - F7
@@ -217,13 +223,16 @@ figures are from the schematic unless the column says otherwise.
        mode. On the first layout the gain was 0.04 dB at tt. After the error
        amplifier was resized for the extracted CMFB margin it is 0.11 dB at
        tt, 0.19 dB at ff_hot and 0.30 dB in the worst of 20 mismatch samples
-       on the extracted cell (commit d227cbb). The rise comes from the output
+       on the extracted cell (commit d227cbb). The rise came from the output
        common mode, which the CM loop holds 19 to 72 mV above vcm, while
-       Gm falls by about 1 % for every 30 mV of input common mode
-       (``cm_offset`` at the five corners, design notes, section Output
-       common mode). The offset is the error amplifier's, and was left
-       because the gain is inside its limit. Gm of two cells on one bias
-       differs by 1.2 % (sigma) at code 16.
+       Gm fell by 1 % for every 30 mV of input common mode, because the
+       follower's gain was 0.87 (F6). At unit gain Gm moves by 0.2 % at most
+       for 30 mV (``cm_offset`` at the five corners, design notes, section
+       Output common mode), and the gain at ff_hot is 0.01 dB on the
+       extracted cell (``signoff sim -j 1 --samples 0 signoff/novagm.toml
+       response --corner ff_hot``). The offset itself is the error
+       amplifier's and is left. Gm of two cells on one bias differs by 1.2 %
+       (sigma) at code 16.
      - ``response`` with ``passband_gain_mismatch``, and the own row
        ``gm_pair_mismatch`` on 20 samples.
    * - F8

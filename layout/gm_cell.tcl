@@ -17,14 +17,15 @@ set size(MEN)  {1 2}      ;# error amplifier diodes: L 2 for a fast pole at eas
 set size(MEM)  {0.875 2}  ;# error amplifier mirror: 1.75:1 in two units
 set size(MEP)  {1.75 8}   ;# M4 diode: 0.44 ID2, so M4's 4/8 carries ID2
 set size(MEPC) {3.5 2}    ;# cascode: twice MEP's width, same VSD as M4
-set size(MDT1) {1.25 8}   ;# drain-reference tail: 1.25 x MDT2, 0.27 uA
-set size(MDT2) {1 8}      ;# drain-reference tail: half of MET, 0.2 uA
-set size(MD)   {8 8}      ;# drain-reference quad: 64 um2 for offset
+set size(MDT1) {1.25 8}   ;# drain-reference tail: 1.25 x MDT2, 0.39 uA
+set size(MDT2) {1 8}      ;# drain-reference tail: half of MET, 0.31 uA
+set size(MDA)  {5.3 8}    ;# drain-reference feedback pair: W/L 2/3, the gm of MDS at 1.25 x its current
+set size(MD)   {8 8}      ;# drain-reference tail pair: 64 um2 for offset
 set size(MDL)  {4 32}     ;# drain-reference mirror: 128 um2, its offset dominated the follower
 set size(RS)   {0.5 850}  ;# sense resistor: 2.3 MOhm, half the divider lag
 set size(MSW)  {1 1}      ;# power-down switch: off in operation, L for the gate pad's Metal2 area
 set size(CC)   56.57      ;# CM compensation: 4.8 pF, sets CMFB phase margin with M4
-set size(CB)   32.66      ;# booster compensation: 1.6 pF
+set size(CB)   28.28      ;# booster compensation: 1.2 pF, the fastest wake-up over ss_cold and ss_hot
 set size(CF)   16         ;# divider bypass: cancels divider pole
 
 # devices: name, type, size, drain, gate, source, body
@@ -66,8 +67,8 @@ set devices {
     MEPC p MEPC cmfb_out    vbpc       c4e  c4e
     MDT1 p MDT1 dt1         vbp        vdd  vdd
     MDT2 p MDT2 dt2         vbp        vdd  vdd
-    MDP  p MD   dda         vd2        dt1  vdd
-    MDF  p MD   vdl         vdl        dt1  vdd
+    MDP  p MDA  dda         vd2        dt1  vdd
+    MDF  p MDA  vdl         vdl        dt1  vdd
     MDS  p MD   dda         tail       dt2  vdd
     MDR  p MD   vdl         vtr        dt2  vdd
     MDL1 n MDL  dda         dda        vss  vss
@@ -112,7 +113,7 @@ set rows {
     {MDT1 MDT2 ~MDP MDP MDF MDR MDS ~MDP}
     {MPDBA MPDBB MPDVA MPDVB MPDT MPDL MPDF MPDG MPDR MPDC MPDS}
     {RS CFP CFN}
-    {CBA CBA CBA CBA CBB CBB CBB CBB}
+    {CBA CBB}
     {CCP CCP CCN CCN}
     {CCN CCN CCP CCP}
 }

@@ -278,24 +278,24 @@ T {mirror output} 1328 316 0 0 0.2 0.2 {}
 T {0.30 uA} 1314 316 0 1 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} -760 470 0 0 {name=CBA
 model=cap_cmim
-w=32.66e-6
-l=32.66e-6
+w=28.28e-6
+l=28.28e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} -760 440 1 0 {name=l_CBA_c0 sig_type=std_logic lab=boost_a_out}
 C {lab_pin.sym} -760 500 3 0 {name=l_CBA_c1 sig_type=std_logic lab=vss}
-T {booster compensation, 1.6 pF} -752 506 0 0 0.2 0.2 {}
+T {booster compensation, 1.2 pF: fastest wake-up} -752 506 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1760 470 0 0 {name=CBB
 model=cap_cmim
-w=32.66e-6
-l=32.66e-6
+w=28.28e-6
+l=28.28e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1760 440 1 0 {name=l_CBB_c0 sig_type=std_logic lab=boost_b_out}
 C {lab_pin.sym} 1760 500 3 0 {name=l_CBB_c1 sig_type=std_logic lab=vss}
-T {booster compensation, 1.6 pF} 1768 506 0 0 0.2 0.2 {}
+T {booster compensation, 1.2 pF: fastest wake-up} 1768 506 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MFP
 l=2u
 w=2u
@@ -554,20 +554,20 @@ T {tail: half of MET, 0.31 uA} 848 826 0 0 0.2 0.2 {}
 T {0.31 uA} 834 826 0 1 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} -320 930 0 0 {name=MDF
 l=8u
-w=8u
+w=5.3u
 ng=1
-m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
+m="1 as=3.18p ad=3.18p ps=11.8u pd=11.8u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} -300 930 0 1 {name=l_MDF_B sig_type=std_logic lab=vdd}
-T {feedback input: 64 um2 for offset} -292 966 0 0 0.2 0.2 {}
+T {feedback input: W/L 2/3, the gm of MDS at 1.25 x its current} -292 966 0 0 0.2 0.2 {}
 T {0.19 uA} -306 966 0 1 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 930 0 1 {name=MDP
 l=8u
-w=8u
+w=5.3u
 ng=1
-m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u"
+m="1 as=3.18p ad=3.18p ps=11.8u pd=11.8u"
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -584,7 +584,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 540 930 0 1 {name=l_MDS_B sig_type=std_logic lab=vdd}
-T {tail sense: matches MDF} 548 966 0 0 0.2 0.2 {}
+T {tail sense: 64 um2 for offset} 548 966 0 0 0.2 0.2 {}
 T {0.16 uA} 534 966 0 1 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1160 930 0 1 {name=MDR
 l=8u
@@ -596,7 +596,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1180 930 0 1 {name=l_MDR_G sig_type=std_logic lab=vtr}
 C {lab_pin.sym} 1140 930 0 0 {name=l_MDR_B sig_type=std_logic lab=vdd}
-T {replica tail: matches MDF} 1148 966 0 0 0.2 0.2 {}
+T {replica tail: matches MDS} 1148 966 0 0 0.2 0.2 {}
 T {0.16 uA} 1134 966 0 1 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 1080 0 1 {name=MDL1
 l=32u
