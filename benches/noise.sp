@@ -3,8 +3,9 @@
 .include ../spice/novagm.spice
 .include fixture.spice
 
-* ngspice's .noise does not run on KLU, which the sign-off's options choose
-.option sparse
+* ngspice's .noise does not run on KLU, which the sign-off's options choose;
+* Sparse's default pivot threshold leaves ss_hot without a DC operating point
+.option sparse pivrel=1e-2
 
 * enabled, one floating differential source so that .noise refers to it
 ven en_src 0 {vdd}
