@@ -45,11 +45,20 @@ build/pex/gm_cell.spice: build/layout/gm_cell.gds build/xschem/gm_cell.spice lay
 layout-png: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/gm_cell.gds doc/gm_cell_layout.png
 
-# schematic plots for the datasheet, drawn by the project's own renderer (needs matplotlib)
+# schematic plots for the datasheet: xschem writes each sheet's SVG headless,
+# rsvg-convert (librsvg2-bin) makes the PNG, and ImageMagick trims the margin
+# that xschem's fixed 10:7 page leaves round a wide sheet and cuts the palette
 schematic-png:
+	@mkdir -p build/schematic $(HOME)/.xschem
+	@for tool in xschem rsvg-convert magick; do command -v $$tool >/dev/null || { echo "schematic-png needs $$tool"; exit 1; }; done
 	@for cell in $(CELLS); do \
-		$(PYTHON) scripts/plot_schematic.py xschem/$$cell.sch doc/$${cell}_schematic.png \
-			--title "$$cell schematic (xschem/$$cell.sch), drawn by make schematic-png" || exit 1; \
+		echo "== schematic-png $$cell"; \
+		rm -f build/schematic/$$cell.svg; \
+		xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set undo_type memory' \
+			--command "xschem zoom_full; xschem print svg build/schematic/$$cell.svg 3000 2100" xschem/$$cell.sch || exit 1; \
+		test -s build/schematic/$$cell.svg || { echo "xschem wrote no SVG of $$cell"; exit 1; }; \
+		rsvg-convert -b white build/schematic/$$cell.svg -o build/schematic/$$cell.png || exit 1; \
+		magick build/schematic/$$cell.png -trim +repage -bordercolor white -border 24 -colors 32 doc/$${cell}_schematic.png || exit 1; \
 	done
 
 # curves for the datasheet, each from its own signoff sim run under build/plots (needs matplotlib)

@@ -33,9 +33,9 @@ CURVES = (
     ("wakeup.png", "Wake-up from power-down at tt, with the output common mode, vcm and the supply current."),
 )
 DRAWINGS = (
-    ("gm_cell_schematic.png", "gm_cell, the triode transconductor with its common-mode loop and boosters."),
-    ("bias_core_schematic.png", "bias_core, which makes vcm and the bias lines from the reference current."),
-    ("trim_dac_schematic.png", "trim_dac, which sets the current ratio x from trim4..trim0."),
+    ("gm_cell_schematic.png", "gm_cell, the triode transconductor with its common-mode loop and boosters, drawn by xschem (make schematic-png)."),
+    ("bias_core_schematic.png", "bias_core, which makes vcm and the bias lines from the reference current, drawn by xschem (make schematic-png)."),
+    ("trim_dac_schematic.png", "trim_dac, which sets the current ratio x from trim4..trim0, drawn by xschem (make schematic-png)."),
     ("gm_cell_layout.png", "gm_cell layout, drawn in Magic by layout/gm_cell.tcl and plotted by make layout-png."),
 )
 

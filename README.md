@@ -108,7 +108,7 @@ make              # netlist the cells and run the filter's response at tt
 make layout       # draw gm_cell (build/layout/gm_cell.gds)
 make pex          # the project's own extraction of gm_cell, which every row simulates
 make layout-png   # redraw doc/gm_cell_layout.png
-make schematic-png  # draw the three leaf schematics into doc/
+make schematic-png  # the three leaf schematics into doc/, drawn by xschem (needs rsvg-convert and ImageMagick)
 make plots        # the datasheet's curves, from their own signoff sim runs
 make records      # records on the model (1000 trimmed parts, fc against temperature, noise density) into doc/records
 make datasheet RUN_COMMIT=...  # doc/datasheet.rst from the schematic and extracted sign-off runs
@@ -131,5 +131,5 @@ The CI time of each part is in the design notes, section "CI budget".
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | layout/ | gm_cell's layout script, the rhigh layer fix, and the project's own extraction |
-| scripts/ | the layout plot, the schematic renderer and the datasheet's curves |
+| scripts/ | the layout plot and the datasheet's curves |
 | doc/ | datasheet, design notes, design review table, gm_cell layout user guide, design failures, records on the model |

@@ -27,9 +27,6 @@ These inputs were written for the project's own tests.
 | model_block_short_output.txt | model_block_output.txt without its cout_code16 line |
 | novagm_place.sch | hand-written sheet that places the novagm symbol with wires to labelled pins |
 | novagm_place_garbled.sym | hand-written symbol with a pin without direction (b) and one with dir=input (c) |
-| plot_schematic_small.sch, plot_schematic_orientations.sch | hand-written sheets for the schematic renderer: a few devices, and one device in every rotation and flip |
-| plot_schematic_missing_symbol.sch | a sheet that names a symbol that does not exist |
-| plot_schematic_garbled.sch | a sheet with a broken record line |
 | datasheet_limits.toml, datasheet_config.toml | hand-written configuration with three corners and the model rows |
 | datasheet_schematic/, datasheet_extracted/ | hand-written values.csv and report.json with known worst cases: m3_headroom has no value on the extracted view, and model_reach_high misses at ff_hot |
 | datasheet_values_garbled.csv | the extracted values with one digit of line 18 replaced by the letter l |
