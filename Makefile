@@ -58,7 +58,7 @@ schematic-png:
 			--command "xschem zoom_full; xschem print svg build/schematic/$$cell.svg 3000 2100" xschem/$$cell.sch || exit 1; \
 		test -s build/schematic/$$cell.svg || { echo "xschem wrote no SVG of $$cell"; exit 1; }; \
 		rsvg-convert -b white build/schematic/$$cell.svg -o build/schematic/$$cell.png || exit 1; \
-		magick build/schematic/$$cell.png -trim +repage -bordercolor white -border 24 -colors 32 doc/$${cell}_schematic.png || exit 1; \
+		magick build/schematic/$$cell.png -trim +repage -bordercolor white -border 24 -colors 32 -strip doc/$${cell}_schematic.png || exit 1; \
 	done
 
 # curves for the datasheet, each from its own signoff sim run under build/plots (needs matplotlib)

@@ -54,15 +54,19 @@ Cu = sqrt(Gm(0) Gm(31)) / (2 pi 10 kHz) = 0.988 uS / 62.8 krad/s = 15.72 pF.
 That puts fc(0) at 5.40 kHz and fc(31) at 18.5 kHz by hand, against the
 budget of 5.7 kHz or less and 17.3 kHz or more. The common-mode compensation
 capacitor of each output was later raised from 2.0 to 2.4 pF for phase margin
-at ff_hot, and the floating capacitors were reduced to match.
+at ff_hot, and then to 4.8 pF with the larger M4 for noise (design review,
+F1). The floating capacitors were reduced to match each time.
 
 Ladder capacitors
 -----------------
 
 Each node's grounded capacitance per side counts half towards its
 differential capacitance, so the floating capacitors are the node's target
-less half of that. A gm_cell output carries about 2.36 pF, nearly all of it
-its own 2.4 pF common-mode compensation capacitor, and an input about 24 fF.
+less half of that. A gm_cell output carries its own 4.81 pF common-mode
+compensation capacitor (CCP or CCN, 56.57 um square) and a little junction
+and gate capacitance, and an input about 24 fF. The table gives the sides in
+spice/ladder.spice and the capacitance that they make with the kit's cap_cmim
+(1.5 fF/um^2 and 40 aF/um of edge).
 
 .. list-table::
    :header-rows: 1
@@ -74,23 +78,27 @@ its own 2.4 pF common-mode compensation capacitor, and an input about 24 fF.
      - cap_cmim units
    * - 1
      - 2 Cu = 31.44 pF
-     - 5 outputs, 4 inputs, 60 fF wire: 11.96 pF
-     - 25.46 pF
-     - 4 of 65.14 um square
+     - 5 outputs, 4 inputs, 60 fF wire: 23.88 pF
+     - 19.50 pF
+     - 4 of 56.96 um square
    * - 2
      - 2 Cu = 31.44 pF
-     - 3 outputs, 2 inputs, 40 fF wire: 7.17 pF
-     - 27.86 pF
-     - 4 of 68.14 um square
+     - 3 outputs, 2 inputs, 40 fF wire: 14.24 pF
+     - 24.32 pF
+     - 4 of 63.61 um square
    * - 3
      - Cu = 15.72 pF
-     - 2 outputs, 2 inputs, 30 fF wire, 2 pF load: 6.80 pF
-     - 12.32 pF
-     - 2 of 64.09 um square
+     - 2 outputs, 2 inputs, 30 fF wire, 2 pF load: 11.58 pF
+     - 9.93 pF
+     - 2 of 57.47 um square
 
-Each node's floating capacitor is split into antiparallel halves so that the
-bottom-plate parasitics balance. The MIM area is about 43,000 um^2 for the
-ladder and 32,000 um^2 for the compensation capacitors inside the ten cells.
+The grounded column is what the sides leave for each node. It allows 4.72 to
+4.75 pF per output, about 1.5 % under CCP alone, so the capacitance of every
+node is that much over its target and the trim takes it up. Each node's
+floating capacitor is split into antiparallel halves so that the
+bottom-plate parasitics balance. The MIM area is about 35,800 um^2 for the
+ladder and 85,100 um^2 for the capacitors inside the ten cells (CCP, CCN,
+the booster capacitors CBA and CBB, and the divider bypass CFP and CFN).
 
 Trim range over the corners
 ---------------------------

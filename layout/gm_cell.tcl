@@ -22,7 +22,7 @@ set size(MDT2) {1 8}      ;# drain-reference tail: half of MET, 0.31 uA
 set size(MDA)  {5.3 8}    ;# drain-reference feedback pair: W/L 2/3, the gm of MDS at 1.25 x its current
 set size(MD)   {8 8}      ;# drain-reference tail pair: 64 um2 for offset
 set size(MDL)  {4 32}     ;# drain-reference mirror: 128 um2, its offset dominated the follower
-set size(RS)   {0.5 850}  ;# sense resistor: 2.3 MOhm, half the divider lag
+set size(RS)   {0.5 850}  ;# sense resistor: 2.75 MOhm at tt, half the divider lag
 set size(MSW)  {1 1}      ;# power-down switch: off in operation, L for the gate pad's Metal2 area
 set size(CC)   56.57      ;# CM compensation: 4.8 pF, sets CMFB phase margin with M4
 set size(CB)   28.28      ;# booster compensation: 1.2 pF, the fastest wake-up over ss_cold and ss_hot

@@ -82,7 +82,7 @@ T {cascode, MNB size} 1084 1588 0 1 0.2 0.2 {}
 T {1.70 uA} 1116 1588 0 0 0.2 0.2 {layer=4}
 T {ID2sat, cascoded; width holds 17:20 at vds near vbf} 1116 1738 0 0 0.2 0.2 {}
 T {1.70 uA} 1084 1738 0 1 0.2 0.2 {layer=4}
-T {about 270k} 1116 1448 0 0 0.2 0.2 {}
+T {272k at tt} 1116 1448 0 0 0.2 0.2 {}
 T {1.16 uA} 1084 1448 0 1 0.2 0.2 {layer=4}
 T {clamp, M4R/M3R midpoint} 1436 1138 0 0 0.2 0.2 {}
 T {MNB cascode} 1460 840 0 0 0.4 0.4 {}

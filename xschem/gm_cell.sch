@@ -380,7 +380,7 @@ spiceprefix=X
 b=0
 m=1
 }
-T {2.3 MOhm: sense lag of the divider under 1.5 us, current well below IBF} 2440 268 0 0 0.2 0.2 {}
+T {2.75 MOhm at tt: sense lag of the divider under 1.5 us, current well below IBF} 2440 268 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3140 210 0 1 {name=RN
 w=0.5e-6
 l=850e-6
@@ -390,7 +390,7 @@ spiceprefix=X
 b=0
 m=1
 }
-T {2.3 MOhm: sense lag of the divider under 1.5 us, current well below IBF} 2870 286 0 0 0.2 0.2 {}
+T {2.75 MOhm at tt: sense lag of the divider under 1.5 us, current well below IBF} 2870 286 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 150 0 0 {name=CFP
 model=cap_cmim
 w=16e-6

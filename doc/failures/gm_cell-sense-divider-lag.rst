@@ -11,7 +11,7 @@ and the resistor bodies to ground. While the outputs slew, the sensed common
 mode lags by the slew rate times R times that capacitance, and the lag then
 decays with R times the total capacitance at cms.
 
-RP and RN were halved to 850 um (2.3 Mohm each). The lag and its time
+RP and RN were halved to 850 um (2.75 Mohm each at tt). The lag and its time
 constant both halve. The CMFB phase margin at ff_hot dropped from 59.4 to
 57.7 degrees, and the divider current at full swing is still under half of
 the follower bias.
