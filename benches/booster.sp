@@ -17,6 +17,9 @@ vprobe1 load1 boost_out dc 0 ac {probe_v}
 iprobe1 0 load1 dc 0 ac {probe_i}
 
 .control
+* The sweeps start at 1 mHz, below the loop's dominant pole, because margin.ctl
+* judges the sign of the loop gain at the lowest frequency. reset drops the
+* save list, so the probe pair is saved again after each one.
 set node = 1
 foreach value 0 31
   * voltage, then current injection
@@ -24,14 +27,20 @@ foreach value 0 31
   alterparam probe_v = 1
   alterparam probe_i = 0
   reset
-  ac dec 20 1k 1g
+  save i(vprobe1) v(load1)
+  ac dec 20 1m 1g
   set voltage_run = $curplot
   alterparam probe_v = 0
   alterparam probe_i = 1
   reset
-  ac dec 20 1k 1g
+  save i(vprobe1) v(load1)
+  ac dec 20 1m 1g
   set current_run = $curplot
+  set place = "code $value"
   .include loopgain.ctl
-  echo "code $value: phase margin $&pm"
+  destroy all
 end
+
+* worst margin over the codes
+.include margin_report.ctl
 .endc

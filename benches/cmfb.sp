@@ -35,6 +35,9 @@ vprobe3 load3 cmo3 dc 0 ac {probe_v3}
 iprobe3 0 load3 dc 0 ac {probe_i3}
 
 .control
+* The sweeps start at 1 mHz, below the loop's dominant pole, because margin.ctl
+* judges the sign of the loop gain at the lowest frequency. reset drops the
+* save list, so the probe pair is saved again after each one.
 foreach value 0 31
   foreach node 1 2 3
     * voltage, then current injection
@@ -42,16 +45,22 @@ foreach value 0 31
     alterparam probe_v$node = 1
     alterparam probe_i$node = 0
     reset
-    ac dec 20 1k 1g
+    save i(vprobe$node) v(load$node)
+    ac dec 20 1m 1g
     set voltage_run = $curplot
     alterparam probe_v$node = 0
     alterparam probe_i$node = 1
     reset
-    ac dec 20 1k 1g
+    save i(vprobe$node) v(load$node)
+    ac dec 20 1m 1g
     set current_run = $curplot
+    set place = "node $node, code $value"
     .include loopgain.ctl
-    echo "node $node, code $value: phase margin $&pm"
     alterparam probe_i$node = 0
+    destroy all
   end
 end
+
+* worst margin over nodes and codes
+.include margin_report.ctl
 .endc

@@ -10,6 +10,8 @@ vsn inn_src vcm dc 0 ac -0.5
 
 .control
 * sweep the codes in one session, so that a mismatch sample holds for all of them
+* reset drops the save list, so it is given again before every sweep, and each
+* sweep's plot is freed once read
 set previous = 0
 set least = 1000
 set most = 0
@@ -17,6 +19,7 @@ set code = 0
 repeat 32
   alterparam code = $code
   reset
+  save v(outp) v(outn)
   ac dec 60 1k 100k
   let gain = db(v(outp) - v(outn))
   meas ac ref find gain at=1k
@@ -42,6 +45,7 @@ repeat 32
   set previous = "$&fc_khz"
   let nextcode = $code + 1
   set code = "$&nextcode"
+  destroy all
 end
 echo "min_step_pct = $least"
 echo "max_step_pct = $most"

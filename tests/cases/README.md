@@ -44,3 +44,14 @@ These inputs were written for the project's own tests.
 | plots_model_check.csv | in the form of model_check.csv: codes 0, 16, 31 and a picked code 17 |
 | plots_model_noise.csv | in the form of model_noise.csv: 1000 nV/rtHz x sqrt(1 + 1000/f) |
 | plots_model_noise_nan.csv | plots_model_noise.csv with one value replaced by nan |
+| margin_two_pole.sp | hand-written deck whose control block writes a loop gain of 1000 with poles at 10 kHz and 10 MHz (margin 51.90 degrees by hand) and runs benches/margin.ctl on it |
+| margin_reversed.sp | the same loop gain with its sign reversed, the sign of positive feedback |
+| margin_low_gain.sp | hand-written loop gain of 0.5 with a pole at 10 kHz, below 1 from the lowest frequency |
+| margin_no_crossing.sp | hand-written loop gain of 10000 with a pole at 1 MHz, still 10 at the top of the sweep |
+| margin_peak.sp | hand-written loop gain with a resonant peak at 4 MHz, three unity crossings with the smallest margin (40 degrees) at the last |
+| margin_notch.sp | hand-written loop gain with a notch at 4 MHz, three unity crossings with the smallest margin (35 degrees) at the first |
+| margin_missing.sp | a deck that runs margin.ctl with no loop vector |
+| margin_runs_worst_first.sp, margin_runs_worst_last.sp | two hand-written two-pole loop gains (second pole at 10 MHz and at 100 MHz) through margin.ctl in both orders |
+| margin_runs_void.sp | three loop gains through margin.ctl, the second with the sign of positive feedback |
+| tian_rc_loop.sp | hand-written loop of two ideal VCCS stages with R and C loads, broken by the cmfb bench's probe pair and read by benches/loopgain.ctl, loop gain 1000 with poles at 10 kHz and 10 MHz |
+| tian_rc_loop_reversed.sp | tian_rc_loop.sp with its second stage reversed, so that the loop has positive feedback |
