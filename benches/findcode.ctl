@@ -1,8 +1,10 @@
 * trimmed code by the procedure's rule on AC levels
 
 * reference level at code 16 and 1 kHz
+* reset drops the save list, so the outputs are saved again after each one
 alterparam code = 16
 reset
+save v(outp) v(outn)
 ac lin 1 1k 1k
 let level = db(v(outp) - v(outn))
 set reference = "$&level"
@@ -17,6 +19,7 @@ set priorlevel = 0
 repeat 5
   alterparam code = $code
   reset
+  save v(outp) v(outn)
   ac lin 1 10k 10k
   let level = db(v(outp) - v(outn)) - ($reference)
   set priorcode = $lastcode
@@ -53,6 +56,8 @@ if above <= 31
   end
 end
 set trimcode = "$&best"
+
+* apply the code, and leave the including deck to give its own save list
 alterparam code = $trimcode
 reset
 echo "trim_code = $trimcode"

@@ -17,6 +17,7 @@ vsn2 inn_mid vcm dc 0 sin(0 -0.1 50k)
 .include findcode.ctl
 
 * from power-down, one whole 1 kHz period after 0.5 ms
+save v(outp) v(outn) v(inp) v(inn) v(en)
 tran 0.2u 1.5m 0 0.2u
 let out = v(outp) - v(outn)
 let in = v(inp) - v(inn)

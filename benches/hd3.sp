@@ -13,14 +13,18 @@ vsn inn_src vcm dc 0 ac -0.5 sin(0 -0.25 2k)
 .include findcode.ctl
 
 * trimmed code: settle, then two whole periods for the post
+save v(outp) v(outn) v(inp) v(inn)
 tran 0.5u 1.25m 0 1u
 let out = v(outp) - v(outn)
 let in = v(inp) - v(inn)
 wrdata hd3_trimmed.txt out in
+destroy all
 
 * code 0, the smallest triode margin
+* reset drops the save list, so it is given again
 alterparam code = 0
 reset
+save v(outp) v(outn) v(inp) v(inn)
 tran 0.5u 1.25m 0 1u
 let out = v(outp) - v(outn)
 let in = v(inp) - v(inn)

@@ -13,6 +13,7 @@ vsn inn_src vcm dc 0 ac -0.5
 .include findcode.ctl
 
 * response at the trimmed code
+save v(outp) v(outn)
 ac dec 40 100 100k
 let gain = db(v(outp) - v(outn))
 meas ac gain_1k_db find gain at=1k

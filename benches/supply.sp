@@ -15,6 +15,7 @@ alterparam code = 16
 foreach supply 3.0 3.6
   alterparam vdd = $supply
   reset
+  save v(vdd) v(vcm) v(outp) v(outn)
 
   * common modes of the bias and the output
   op
@@ -33,6 +34,7 @@ foreach supply 3.0 3.6
   meas ac fc when gain=$&target fall=1
   let fc_khz = fc / 1000
   set fc$supply = "$&fc_khz"
+  destroy all
 end
 
 echo "fc_3v0_khz = $fc3.0"

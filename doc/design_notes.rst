@@ -721,3 +721,10 @@ thread (run by hand with ngspice). KLU took one operating
 point of the extracted filter from 7.7 to 5.5 s. And the extracted ladder no
 longer needs gmin stepping through 820 floating body nets, where the first
 extracted response run was stopped after 447 s.
+
+The codes deck now saves only v(outp) and v(outn), given again after every
+reset because reset drops the save list, and frees each sweep's plot once its
+fc is read. One run at tt on the extracted cell (``/usr/bin/time -v signoff
+sim -j 1 signoff/novagm.toml codes --corner tt --samples 0``) took 159 s of
+wall time with a peak of 3.49 GB in ngspice at commit 7cb3571, and 137 s with
+a peak of 72 MB at commit 4342357, with the same fc at every code.

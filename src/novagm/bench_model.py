@@ -143,8 +143,10 @@ def ac_deck(bench, codes):
         control += [
             f"alterparam code = {code}",
             "reset",
+            "save v(outp) v(outn) v(inp) v(inn)",
             f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}",
             f"wrdata model_ac_code{code}.dat v(outp)-v(outn) v(inp)-v(inn)",
+            "destroy all",
         ]
     title = "novagm model, filter on transistors at codes " + ", ".join(str(code) for code in codes)
     return bench.deck(title, codes[0], stimulus, control)
