@@ -44,3 +44,12 @@ These inputs were written for the project's own tests.
 | plots_model_check.csv | in the form of model_check.csv: codes 0, 16, 31 and a picked code 17 |
 | plots_model_noise.csv | in the form of model_noise.csv: 1000 nV/rtHz x sqrt(1 + 1000/f) |
 | plots_model_noise_nan.csv | plots_model_noise.csv with one value replaced by nan |
+| headroom_twin.sp | hand-written deck: a lone kit PMOS and NMOS inside a cell, each with a twin from benches/twins.spice, at three gate and four drain voltages |
+| headroom_twin_missing_net.sp | hand-written deck whose twin senses a misspelled net of the cell |
+| headroom_cell.spice | hand-written gm_cell stack in the form of the extraction: M4, M1 and M2 in two parts, MG6 in four, drain and source in either order, one dummy |
+| headroom_cell_schematic.spice | the stack devices of gm_cell's schematic netlist (build/xschem/gm_cell.spice), one part each |
+| headroom_cell_short.spice | headroom_cell.spice without M3B |
+| headroom_cell_mixed.spice | headroom_cell.spice with one part of M2A at 1.2 um |
+| headroom_case.txt | hand-written case file in the form of the headroom deck's print, with round margins (M3B 0.25 V, M2B triode 0.06 V) and currents that balance with MG6 in two parts |
+| headroom_case_garbled.txt | headroom_case.txt with one digit of line 7 replaced by the letter l |
+| headroom_case_short.txt | headroom_case.txt without its line 19 (M3B's vdss) |
