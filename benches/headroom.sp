@@ -4,13 +4,13 @@
 .include fixture.spice
 .include twins.spice
 
-* macro for the trimmed code
+* drive the macro for the trim search
 ven en_src 0 {vdd}
 iref0 0 iref dc 2u
 vsp inp_src vcm dc 0 ac 0.5
 vsn inn_src vcm dc 0 ac -0.5
 
-* own bias for the lone cell, on the macro's trim and enable pins
+* bias the lone cell on its own, from the macro's trim and enable pins
 iref_cell 0 cell_iref dc 2u
 rref_cell cell_iref 0 100meg
 cref_cell cell_iref 0 1p
@@ -39,7 +39,7 @@ xcell cell_inp cell_inn cell_outp cell_outn cell_vd2 cell_vtn cell_vbp cell_vbpc
 set label = trimmed
 foreach value $trimcode 31
   foreach sense 1 -1
-    * operating point at this code and polarity
+    * solve the operating point at this code and polarity
     alterparam code = $value
     alterparam polarity = $sense
     reset

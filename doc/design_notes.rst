@@ -226,13 +226,81 @@ the offset no longer costs gain.
 Operating point
 ---------------
 
-``signoff sim -j 1 --samples 0 --schematic signoff/novagm.toml headroom
---corner tt`` holds one cell of the present circuit at the peak of a 1 Vpp
-input with its outputs at vcm +- 0.29 V, at codes 16 and 31 (schematic).
-The smallest margins are 0.21 V on the tail MG6, 0.26 V on the high side's
-M3, 0.31 V on the high side's M4 and 0.51 V on the low side's M1. M2 on the
-low input stays 0.06 V inside the triode region. The slow corners at 3.0 V
-leave M3 out of saturation (own row m3_headroom, in the pending list).
+The ``headroom`` bench holds one cell at the peak of a 1 Vpp input with its
+CM loop closed. The inputs sit at vcm +- 0.25 V in both polarities, and a
+floating 0.58 V source between outp and outn sets only the output difference,
+so the cell's own CMFB sets the output common mode as in the ladder. The bench
+runs at the code that the procedure's rule (findcode.ctl) picks on the whole
+macro in the same deck, and at code 31. Each margin is read from a twin, a
+kit device sized like one part of the device and driven by VCVS from the
+cell's labelled nets, so the bench runs on the extracted cell too. M3, M4, M1
+and MG6 are given as \|vds\| less the saturation voltage, and M2 as vgt less
+vds on the low input, which must stay positive for the triode pair.
+
+The table gives the worst over both codes and polarities, from the extracted
+cell (``signoff sim -j 1 --samples 0 signoff/novagm.toml headroom --corner
+CORNER`` at commit 3a96b2b). The schematic gives M3 within 0.005 V on code 31
+and MG6 0.02 to 0.035 V higher, and its M2 pair reads -0.019 V at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trimmed code
+     - M3 (V)
+     - M4 (V)
+     - M1 (V)
+     - MG6 (V)
+     - M2 triode (V)
+     - vcm (V)
+   * - tt
+     - 16
+     - 0.248
+     - 0.343
+     - 0.550
+     - 0.166
+     - 0.083
+     - 1.803
+   * - ss_cold
+     - 15
+     - -0.244
+     - 0.379
+     - 0.625
+     - 0.294
+     - 0.044
+     - 1.994
+   * - ss_hot
+     - 24
+     - -0.204
+     - 0.347
+     - 0.611
+     - 0.161
+     - 0.163
+     - 1.935
+   * - ff_cold
+     - 8
+     - 0.808
+     - 0.243
+     - 0.475
+     - 0.147
+     - 0.011
+     - 1.656
+   * - ff_hot
+     - 17
+     - 0.734
+     - 0.289
+     - 0.491
+     - 0.048
+     - 0.130
+     - 1.634
+
+M3 leaves saturation at the slow corners, where vcm is near 2 V on a 3.0 V
+supply, and is worst on code 31, where the RC drop is largest. The own row
+m3_headroom stands in the pending list (design failure note "High-side
+cascode out of saturation at 3.0 V"). MG6 is tightest at ff_hot. On this
+bench the output common mode sits 16 to 65 mV above vcm. The M2 pair is
+closest to leaving the triode region at code 31 on the cold corners, where x
+is smallest.
 
 ``signoff sim -j 1 --samples 0 --schematic signoff/novagm.toml vd2_swing
 --corner tt`` drives one cell with 0.25 V peak per side at 2 kHz. VD2 swings
@@ -406,7 +474,9 @@ resized for the extracted CMFB margin, schematic netlists, ngspice on KLU and
 without rshunt); the other rows are from the circuit before that change
 and before the power-down switches were added, run with rshunt. The error
 amplifier does not enter what they measure, and the switches are off in
-operation; they were not run again.
+operation; they were not run again. The headroom rows are from the
+closed-loop bench on the present circuit (``signoff sim -j 1 --samples 0
+signoff/crossings/crossings.toml headroom`` at commit 6ed9522, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -427,19 +497,19 @@ operation; they were not run again.
      - 95.5
      - 95.9
    * - headroom: M3 high side (V)
-     - -0.098
-     - 0.190
-     - 0.097
-     - 0.479
+     - -0.109
+     - 0.155
+     - 0.077
+     - 0.457
    * - headroom: M4, MG6 (V)
-     - 0.370, 0.243
-     - 0.222, 0.083
-     - 0.283, 0.166
-     - 0.351, 0.203
+     - 0.328, 0.244
+     - 0.277, 0.061
+     - 0.258, 0.162
+     - 0.398, 0.201
    * - headroom: M2 low input triode (V)
-     - 0.011
-     - 0.109
      - 0.010
+     - 0.109
+     - 0.009
      - 0.109
    * - vd2_swing: code 31 (mVpp)
      - 23.9
@@ -469,12 +539,12 @@ operation; they were not run again.
 
 The only block that fails is the high-side cascode M3 on the slow corners at
 3.0 V. With the output at vcm + 0.29 V and vcm near 1.9 to 2.0 V, M4 and M3
-share about 0.7 V, and M3 leaves saturation by 0.10 V at code 31 of
-ss_3v0_cold. The locked corners show it too (-0.23 V at ss_cold, -0.19 V at
+share about 0.7 V, and M3 leaves saturation by 0.11 V at code 31 of
+ss_3v0_cold. The locked corners show it too (-0.24 V at ss_cold, -0.20 V at
 ss_hot), so the row m3_headroom holds headroom.m3_high_side_margin_v at 0 V
 or more at every corner, and stands in signoff/pending. The M2 triode margin
-at the low input is 0.01 V on the slow crossings and -0.017 V at ff_cold,
-which is the HD3 case of the cold corners. fc stays inside the trim range on
+at the low input is 0.01 V on the slow crossings and -0.019 V at ff_cold on
+the schematic, which is the HD3 case of the cold corners. fc stays inside the trim range on
 both passive crossings, so trim_reach_low and trim_reach_high are not at
 risk there.
 
@@ -485,8 +555,8 @@ risk there.
      - Seconds per crossing
    * - gm
      - 11 to 19
-   * - headroom
-     - 5 to 7
+   * - headroom (closed loop, with the macro's trim search)
+     - 42 to 54
    * - vd2_swing
      - 14 to 24
    * - input_cm
@@ -713,6 +783,12 @@ model_codes at five corners, each about 4 s on one thread.
    * - the two CMFB faults (function at tt, response at five corners)
      - 6
      - 2.5 of wall time
+
+The closed-loop headroom bench came after these runs. It takes 57 to 68 s
+of one thread per corner on the extracted cell (runs at commit 3a96b2b),
+because every operating point solves the whole macro beside the lone cell,
+so it adds about 5 CPU-minutes to a sign-off run. The open-loop bench that it
+replaced took a few seconds.
 
 Three changes kept the extracted ladder inside the budget. The project's
 extraction joins each chain of 40 resistor stripes into four sections, which

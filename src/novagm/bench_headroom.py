@@ -209,7 +209,7 @@ def read_case(path, names=ROLES):
         else:
             raise SpiceOutputError(f"{path}: unknown name {name}")
 
-    # every scalar, and every twin with every probe
+    # require every scalar and every probe of every twin
     for name in SCALARS:
         if name not in case:
             raise SpiceOutputError(f"{path}: no value for {name}")
@@ -255,7 +255,7 @@ def report(folder, parts):
     folder = Path(folder)
     per_code = {}
 
-    # margins of every case
+    # read the margins of every case
     for code in CODES:
         per_code[code] = {group: [] for group, _, _ in GROUPS}
         for polarity in POLARITIES:
@@ -270,7 +270,7 @@ def report(folder, parts):
             for group, (value, name) in margins.items():
                 per_code[code][group].append((value, f"{name} {label}"))
 
-    # worst per code, then over both codes
+    # print the worst per code, then over both codes
     for group, _, _ in GROUPS:
         everything = []
         for code in CODES:
@@ -302,7 +302,7 @@ def run():
     for twin in twins.values():
         progress(f"twin {twin.name}: {twin.parts} x {twin.width * 1e6:g}/{twin.length * 1e6:g} um")
 
-    # one deck: header, cells, twins and the bench
+    # write one deck: header, cells, bench and twins
     text = "\n".join([
         "* gm_cell headroom at the signal peak",
         f'.include "{bench.header}"',
