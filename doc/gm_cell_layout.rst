@@ -31,7 +31,7 @@ MES, MER                  side by side, same orientation
 MFP, MFN, MFR and MFBx    side by side in one row each
 RP, RN                    40 interleaved stripes each, in one guard ring,
                           a dummy stripe at each end
-CCP, CCN                  four squares each, crossed over two rows
+CCP, CCN and CBA, CBB     four squares each, crossed over two rows
 MDP/MDF, MDR/MDS          one row, each pair side by side in the same
                           orientation, a dummy at each end
 MDL1, MDL2                side by side, same orientation

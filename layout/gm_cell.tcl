@@ -25,7 +25,7 @@ set size(MDL)  {4 32}     ;# drain-reference mirror: 128 um2, its offset dominat
 set size(RS)   {0.5 850}  ;# sense resistor: 2.3 MOhm, half the divider lag
 set size(MSW)  {1 1}      ;# power-down switch: off in operation, L for the gate pad's Metal2 area
 set size(CC)   56.57      ;# CM compensation: 4.8 pF, sets CMFB phase margin with M4
-set size(CB)   28.28      ;# booster compensation: 1.2 pF, the fastest wake-up over ss_cold and ss_hot
+set size(CB)   34.64      ;# booster compensation: 1.8 pF to the tail, so M1's gate follows the tail at wake-up
 set size(CF)   16         ;# divider bypass: cancels divider pole
 
 # devices: name, type, size, drain, gate, source, body
@@ -89,8 +89,8 @@ set devices {
 # resistors and capacitors: name, size, ends or plates (top first)
 set resistors {RP RS fp cms RN RS fn cms}
 set capacitors {
-    CBA CB boost_a_out vss
-    CBB CB boost_b_out vss
+    CBA CB boost_a_out tail
+    CBB CB boost_b_out tail
     CFP CF fp          cms
     CFN CF fn          cms
     CCP CC outp        vss
@@ -113,7 +113,8 @@ set rows {
     {MDT1 MDT2 ~MDP MDP MDF MDR MDS ~MDP}
     {MPDBA MPDBB MPDVA MPDVB MPDT MPDL MPDF MPDG MPDR MPDC MPDS}
     {RS CFP CFN}
-    {CBA CBB}
+    {CBA CBA CBB CBB}
+    {CBB CBB CBA CBA}
     {CCP CCP CCN CCN}
     {CCN CCN CCP CCP}
 }

@@ -50,6 +50,18 @@ xhold2n n2n enb vss vss sg13_hv_nmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2
 xhold3p outp enb vss vss sg13_hv_nmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xhold3n outn enb vss vss sg13_hv_nmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
+* wake-up clamps: followers from vdd, gate at vcm
+* At enable they lift each node to a threshold below vcm ahead of the CM loop,
+* which then slews only the last volt on M4. In use they stay below threshold.
+* Widths are 1 um for each cell output on the node (5, 3, 2), so that the
+* three nodes rise together.
+xwake1p vdd vcm n1p vss sg13_hv_nmos w=5u l=1u ng=1 m=1 as=3p ad=3p ps=11.2u pd=11.2u
+xwake1n vdd vcm n1n vss sg13_hv_nmos w=5u l=1u ng=1 m=1 as=3p ad=3p ps=11.2u pd=11.2u
+xwake2p vdd vcm n2p vss sg13_hv_nmos w=3u l=1u ng=1 m=1 as=1.8p ad=1.8p ps=7.2u pd=7.2u
+xwake2n vdd vcm n2n vss sg13_hv_nmos w=3u l=1u ng=1 m=1 as=1.8p ad=1.8p ps=7.2u pd=7.2u
+xwake3p vdd vcm outp vss sg13_hv_nmos w=2u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xwake3n vdd vcm outn vss sg13_hv_nmos w=2u l=1u ng=1 m=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
+
 * estimated wire loads: routes of about 600, 400 and 300 um per node side
 xw1p n1p vss cparasitic c=60f
 xw1n n1n vss cparasitic c=60f

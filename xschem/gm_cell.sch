@@ -278,24 +278,22 @@ T {mirror output} 1336 316 0 0 0.2 0.2 {}
 T {0.30 uA} 1308 316 0 1 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} -760 470 0 0 {name=CBA
 model=cap_cmim
-w=28.28e-6
-l=28.28e-6
+w=34.64e-6
+l=34.64e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} -760 440 1 0 {name=l_CBA_c0 sig_type=std_logic lab=boost_a_out}
-C {lab_pin.sym} -760 500 3 0 {name=l_CBA_c1 sig_type=std_logic lab=vss}
-T {booster compensation, 1.2 pF: fastest wake-up} -752 545 0 0 0.2 0.2 {}
+T {booster compensation, 1.8 pF to the tail: M1A's gate follows the tail at wake-up, 68 deg at ff_cold} -752 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1760 470 0 0 {name=CBB
 model=cap_cmim
-w=28.28e-6
-l=28.28e-6
+w=34.64e-6
+l=34.64e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1760 440 1 0 {name=l_CBB_c0 sig_type=std_logic lab=boost_b_out}
-C {lab_pin.sym} 1760 500 3 0 {name=l_CBB_c1 sig_type=std_logic lab=vss}
-T {booster compensation, 1.2 pF: fastest wake-up} 1948 506 0 0 0.2 0.2 {}
+T {booster compensation, 1.8 pF to the tail: M1B's gate follows the tail at wake-up, 68 deg at ff_cold} 1948 506 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MFP
 l=2u
 w=2u
@@ -761,7 +759,12 @@ N 720 460 720 510 {}
 N 720 510 720 560 {}
 N 280 510 500 510 {}
 N 500 510 720 510 {}
-N 500 510 500 700 {}
+N 500 510 500 680 {}
+N 500 680 500 700 {}
+N -760 500 -760 680 {}
+N -760 680 500 680 {}
+N 1760 500 1760 680 {}
+N 1760 680 500 680 {}
 N 500 700 500 930 {}
 N 500 700 400 700 {}
 N -840 100 -840 65 {}

@@ -44,3 +44,4 @@ These inputs were written for the project's own tests.
 | plots_model_check.csv | in the form of model_check.csv: codes 0, 16, 31 and a picked code 17 |
 | plots_model_noise.csv | in the form of model_noise.csv: 1000 nV/rtHz x sqrt(1 + 1000/f) |
 | plots_model_noise_nan.csv | plots_model_noise.csv with one value replaced by nan |
+| wakeup_bands_cases.sp | hand-written deck of PWL nets after an enable at 5 us (one back in its band for good 13 us after enable, one that leaves its band for good, one that never reaches it), run by tests/test_wakeup_bands.py through benches/wakeup_bands.ctl |
