@@ -351,6 +351,142 @@ cascoded. MNP can't take a cascode gated from vcm, since its own current
 makes vcm, and the circuit would then have a second operating point with
 no current.
 
+Wake-up
+-------
+
+The ``wakeup`` bench holds the filter in power-down, raises en and the
+reference current together at 5 us and runs code 0 to 45 us. Each band is
+taken about the operating point with en held high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Nets
+     - Width
+   * - Common modes
+     - outputs, node 1, node 2, vcm
+     - 10 mV
+   * - Currents
+     - bias_core's M0 (ID0) and M4R (replica), supply current
+     - 2 %
+   * - Nets of the first input cell
+     - tail, vd2a, vd2b, c4a, c4b, bta, btb, cmr, vdl
+     - the shift that 2 % more of every bias current makes
+
+A band has settled when it has crossed its edge and is inside it at the end
+of the window. The wake-up time is the latest of the last crossings, less
+the enable time. If a band is outside at the end, never crossed its edge, or
+has no vector, the bench names it and prints no t_wake_us, so the rows fail.
+The band logic is benches/wakeup_bands.ctl, which the bench and
+tests/test_wakeup_bands.py both run. The specification's row holds 20 us,
+and the own row wakeup_margin holds 16 us at every corner.
+
+At 7cb3571 the extracted cell woke in 19.49 us at ss_cold and 19.37 us at
+ss_hot. The output common mode slewed up from vss on M4's surplus current
+for nearly 2 V, and the booster drain vd2a settled with the tail and vdl
+with a time constant of about 3.7 us at ss_hot. That time constant came from
+the booster capacitors, not from the vd2 line or the drain-reference follower
+(design failure note "Wake-up with 2.5 % of margin at the slow corners"). Two
+changes brought the time down:
+
+- CBA and CBB are returned to the tail instead of vss. The booster's output
+  must follow the tail while it settles, and the capacitor's far plate now
+  moves with the tail, so the booster no longer recharges it. The capacitor
+  closes a path from the booster's output through the tail and the follower
+  back to its reference input, which costs phase margin at 1.2 pF (59.8 deg
+  at ff_cold). At 1.8 pF the margin is 68.8 deg and the wake-up fastest of
+  the sizes tried (1.2, 1.8 and 2.4 pF).
+- Wake-up clamps on the ladder nodes: an NMOS follower from vdd with its gate
+  at vcm on each node side. While vcm rises they lift the nodes to about a
+  threshold below it, so M4 slews only the last volt. Their widths are 1 um
+  for each cell output on the node (5, 3 and 2 um at L = 1 um). With 1.2 pF
+  booster capacitors, clamps of 1 um on every node gave 15.38 us at ss_hot
+  against 15.18 us (run by hand). In use they are
+  off: at ff_hot they sit 0.95 V below threshold at rest and 0.66 V at the
+  peak of a 1 Vpp input (operating point of the wakeup deck, run by hand).
+
+The wake-up time at each corner, from the extracted cell, is given below.
+Before is the circuit at 7cb3571: ss_cold and ss_hot from ``signoff sim -j 1
+--samples 0 signoff/novagm.toml wakeup``, the other corners from the same
+deck's wake-up transient run by hand with ngspice. After is ``signoff sim -j
+1 --samples 0 signoff/novagm.toml wakeup --corner CORNER`` at bb80a47.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (us)
+     - Last band before
+     - After (us)
+     - Last band after
+   * - tt
+     - 16.69
+     - vd2a
+     - 12.01
+     - vd2b
+   * - ss_cold
+     - 19.49
+     - output CM
+     - 14.30
+     - output CM
+   * - ff_hot
+     - 15.43
+     - tail
+     - 10.78
+     - vd2a
+   * - ss_hot
+     - 19.37
+     - vd2a
+     - 14.82
+     - vd2a
+   * - ff_cold
+     - 14.22
+     - vd2a
+     - 10.08
+     - supply current
+
+On the schematic the wake-up at ss_cold is 13.47 us, the output common mode
+last (``--schematic``, same commit). The other rows that the change touches moved as follows, each
+at its worst corner of the extracted run at 11a2b74 and rerun with ``signoff
+sim -j 1 --samples 0`` at bb80a47.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Before
+     - After
+   * - booster_pm (deg)
+     - ff_cold
+     - 70.49
+     - 68.75
+   * - cmfb_pm (deg)
+     - ff_hot
+     - 60.31
+     - 60.46
+   * - hd3 (dBc)
+     - ss_cold
+     - -42.66
+     - -42.60
+   * - noise (uV)
+     - ff_hot
+     - 103.3
+     - 103.26
+   * - supply_current (uA)
+     - tt
+     - 91.48
+     - 91.48
+   * - pd_current (nA)
+     - ff_hot
+     - 4.12
+     - 4.16
+
+The booster margin is now 68.8 to 76.5 deg over the five corners. The cell's
+area grew from 87,186 to 91,535 um^2, because each booster capacitor is now
+four squares of 17.32 um.
+
 Deviations from the plan
 ------------------------
 

@@ -52,7 +52,8 @@ xhold3n outn enb vss vss sg13_hv_nmos w=0.5u l=1u ng=1 m=1 as=0.3p ad=0.3p ps=2.
 
 * wake-up clamps: followers from vdd, gate at vcm
 * At enable they lift each node to a threshold below vcm ahead of the CM loop,
-* which then slews only the last volt on M4. In use they stay below threshold.
+* which then slews only the last volt on M4. In use they sit at least 0.66 V
+* below threshold, at ff_hot on the peak of a 1 Vpp input.
 * Widths are 1 um for each cell output on the node (5, 3, 2), so that the
 * three nodes rise together.
 xwake1p vdd vcm n1p vss sg13_hv_nmos w=5u l=1u ng=1 m=1 as=3p ad=3p ps=11.2u pd=11.2u
