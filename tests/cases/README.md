@@ -61,3 +61,4 @@ These inputs were written for the project's own tests.
 | headroom_case.txt | hand-written case file in the form of the headroom deck's print, with round margins (M3B 0.25 V, M2B triode 0.06 V) and currents that balance with MG6 in two parts |
 | headroom_case_garbled.txt | headroom_case.txt with one digit of line 7 replaced by the letter l |
 | headroom_case_short.txt | headroom_case.txt without its line 19 (M3B's vdss) |
+| wakeup_bands_cases.sp | hand-written deck of PWL nets after an enable at 5 us (one back in its band for good 13 us after enable, one that leaves its band for good, one that never reaches it), run by tests/test_wakeup_bands.py through benches/wakeup_bands.ctl |
