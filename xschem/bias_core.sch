@@ -22,7 +22,7 @@ T {ID2sat plus follower bias} 1036 38 0 0 0.2 0.2 {}
 T {2.13 uA} 1004 38 0 1 0.2 0.2 {layer=4}
 T {M2 size, 24 um2} 1036 338 0 0 0.2 0.2 {}
 T {1.72 uA} 1004 338 0 1 0.2 0.2 {layer=4}
-T {tail headroom, about 166k for 0.28 V at ID2sat} 1036 648 0 0 0.2 0.2 {}
+T {tail headroom: rppd, about 134k for 0.23 V at ID2sat, since rhigh lifts vcm at ss_cold and drops the tail at ff_hot} 1036 648 0 0 0.2 0.2 {}
 T {1.72 uA} 1004 648 0 1 0.2 0.2 {layer=4}
 T {vcm follower} 1260 -260 0 0 0.4 0.4 {}
 T {Bodies sit at the sources so that MPX and MPF cancel. The pin sees about 46k.} 1260 -210 0 0 0.25 0.25 {}
@@ -72,8 +72,8 @@ T {M2 size, 24 um2} 464 1438 0 1 0.2 0.2 {}
 T {0.53 uA} 496 1438 0 0 0.2 0.2 {layer=4}
 T {clamp} 304 1288 0 1 0.2 0.2 {}
 T {vbp and vbpc} 860 840 0 0 0.4 0.4 {}
-T {MNB sinks ID2sat and MPE0 returns ID0, so the stack carries ID2. The RC drop
-grows with ID2 and keeps the M4 replica saturated at every code.} 860 890 0 0 0.25 0.25 {}
+T {MNB sinks ID2sat and MPE0 returns ID0, so the stack carries ID2. M3R is an M3 unit, so M4R sees
+about the drain voltage of the cells' M4, and the RC drop keeps both just saturated at ff_cold.} 860 890 0 0 0.25 0.25 {}
 T {M4 unit} 1116 1138 0 0 0.2 0.2 {}
 T {1.16 uA} 1084 1138 0 1 0.2 0.2 {layer=4}
 T {M3 unit} 1116 1288 0 0 0.2 0.2 {}
@@ -82,7 +82,7 @@ T {cascode, MNB size} 1084 1588 0 1 0.2 0.2 {}
 T {1.70 uA} 1116 1588 0 0 0.2 0.2 {layer=4}
 T {ID2sat, cascoded; width holds 17:20 at vds near vbf} 1116 1738 0 0 0.2 0.2 {}
 T {1.70 uA} 1084 1738 0 1 0.2 0.2 {layer=4}
-T {272k at tt} 1116 1448 0 0 0.2 0.2 {}
+T {146k at tt, the margin M4 needs at ff_cold} 1116 1448 0 0 0.2 0.2 {}
 T {1.16 uA} 1084 1448 0 1 0.2 0.2 {layer=4}
 T {clamp, M4R/M3R midpoint} 1436 1138 0 0 0.2 0.2 {}
 T {MNB cascode} 1460 840 0 0 0.4 0.4 {}
@@ -282,7 +282,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 500 300 0 0 {name=MNP l=4u w=7.12u ng=1 m="1 as=4
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=MPM l=4u w=4u ng=1 m="1 as=2.4p ad=2.4p ps=9.2u pd=9.2u" model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MPCM l=4u w=5u ng=1 m="1 as=3p ad=3p ps=11.2u pd=11.2u" model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=M2R l=20u w=1.2u ng=1 m="1 as=0.72p ad=0.72p ps=3.6u pd=3.6u" model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 1020 600 0 0 {name=RTR w=0.5e-6 l=56e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 600 0 0 {name=RTR w=0.5e-6 l=260e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 150 0 0 {name=MPX l=2u w=4u ng=1 m="1 as=2.4p ad=2.4p ps=9.2u pd=9.2u" model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 450 0 0 {name=MNX l=4u w=1.83u ng=1 m="1 as=1.098p ad=1.098p ps=4.86u pd=4.86u" model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=MPFS l=4u w=4u ng=1 m="1 as=2.4p ad=2.4p ps=9.2u pd=9.2u" model=sg13_hv_pmos spiceprefix=X}
@@ -312,8 +312,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 660 1100 0 0 {name=MPE0 l=4u w=2u ng=1 m="1 as=1.
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1400 0 1 {name=M0 l=20u w=1.2u ng=1 m="1 as=0.72p ad=0.72p ps=3.6u pd=3.6u" model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 1250 0 1 {name=MOFFVP0 l=0.4u w=1u ng=1 m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u" model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1100 0 0 {name=M4R l=4u w=2u ng=1 m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u" model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1250 0 0 {name=M3R l=4u w=2u ng=1 m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u" model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} 1100 1400 0 0 {name=RC w=0.5e-6 l=84e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1250 0 0 {name=M3R l=2u w=8u ng=1 m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u" model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1100 1400 0 0 {name=RC w=0.5e-6 l=45e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 1550 0 1 {name=MNBC l=4u w=7.32u ng=1 m="1 as=4.392p ad=4.392p ps=15.84u pd=15.84u" model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1700 0 0 {name=MNB l=4u w=7.32u ng=1 m="1 as=4.392p ad=4.392p ps=15.84u pd=15.84u" model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1100 0 0 {name=MOFFVBPA
@@ -329,7 +329,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1480 1700 0 0 {name=MNCAS1 l=4u w=0.88u ng=1 m="1
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 1850 0 0 {name=MNCAS2 l=4u w=0.88u ng=1 m="1 as=0.528p ad=0.528p ps=2.96u pd=2.96u" model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 1850 0 0 {name=MOFFVCAS l=0.5u w=1u ng=1 m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u" model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1100 0 0 {name=M4T l=4u w=2u ng=1 m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u" model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1250 0 0 {name=M3T l=4u w=2u ng=1 m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u" model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1250 0 0 {name=M3T l=2u w=8u ng=1 m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u" model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1400 0 0 {name=MTN l=2u w=4u ng=1 m="1 as=2.4p ad=2.4p ps=9.2u pd=9.2u" model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2720 1100 0 0 {name=MOFFVTNA
 l=0.5u
