@@ -16,13 +16,13 @@ xmpm vpm vpm vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1 as=2.4p ad=2.4p ps=9.2u pd=
 
 * vbp and vbpc: low-voltage cascode diode with its level-shift resistor, as in bias_core;
 * xmnb is narrowed to the 1.16 uA that bias_core's resistor carries, since MPE0 is left out
-xm4r vbpa vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xm4r vbpa vbp vdd vdd sg13_hv_pmos w=1.88u l=4u ng=1 m=1 as=1.128p ad=1.128p ps=4.96u pd=4.96u
 xm3r vbp vbpc vbpa vdd sg13_hv_pmos w=8u l=2u ng=1 m=1 as=4.8p ad=4.8p ps=17.2u pd=17.2u
 xrc vbp vbpc vss rhigh w=0.5e-6 l=45e-6 m=1 b=0
 xmnb vbpc vbf vss vss sg13_hv_nmos w=4.86u l=4u ng=1 m=1 as=2.916p ad=2.916p ps=11.2u pd=11.2u
 
 * vtn: tail unit diode fed by the cascode mirror
-xm4t vtna vbp vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xm4t vtna vbp vdd vdd sg13_hv_pmos w=1.88u l=4u ng=1 m=1 as=1.128p ad=1.128p ps=4.96u pd=4.96u
 xm3t vtn vbpc vtna vdd sg13_hv_pmos w=8u l=2u ng=1 m=1 as=4.8p ad=4.8p ps=17.2u pd=17.2u
 xmtn vtn vtn vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
 

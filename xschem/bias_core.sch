@@ -74,7 +74,7 @@ T {clamp} 304 1288 0 1 0.2 0.2 {}
 T {vbp and vbpc} 860 840 0 0 0.4 0.4 {}
 T {MNB sinks ID2sat and MPE0 returns ID0, so the stack carries ID2. M3R is an M3 unit, so M4R sees
 about the drain voltage of the cells' M4, and the RC drop keeps both just saturated at ff_cold.} 860 890 0 0 0.25 0.25 {}
-T {M4 unit} 1116 1138 0 0 0.2 0.2 {}
+T {6 % under M4's W/L, so that the vbp mirrors keep their current with M3R saturated} 1116 1138 0 0 0.2 0.2 {}
 T {1.16 uA} 1084 1138 0 1 0.2 0.2 {layer=4}
 T {M3 unit} 1116 1288 0 0 0.2 0.2 {}
 T {1.16 uA} 1084 1288 0 1 0.2 0.2 {layer=4}
@@ -97,7 +97,7 @@ T {MNB current density} 1516 1888 0 0 0.2 0.2 {}
 T {0.25 uA} 1484 1888 0 1 0.2 0.2 {layer=4}
 T {clamp} 1896 1888 0 0 0.2 0.2 {}
 T {vtn} 2340 840 0 0 0.4 0.4 {}
-T {M4 unit} 2436 1138 0 0 0.2 0.2 {}
+T {as M4R, so ID2 keeps its value} 2436 1138 0 0 0.2 0.2 {}
 T {1.16 uA} 2404 1138 0 1 0.2 0.2 {layer=4}
 T {M3 unit} 2436 1288 0 0 0.2 0.2 {}
 T {1.16 uA} 2404 1288 0 1 0.2 0.2 {layer=4}
@@ -311,7 +311,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 500 1100 0 1 {name=MPD0 l=4u w=2u ng=1 m="1 as=1.
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 1100 0 0 {name=MPE0 l=4u w=2u ng=1 m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u" model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1400 0 1 {name=M0 l=20u w=1.2u ng=1 m="1 as=0.72p ad=0.72p ps=3.6u pd=3.6u" model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 1250 0 1 {name=MOFFVP0 l=0.4u w=1u ng=1 m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u" model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1100 0 0 {name=M4R l=4u w=2u ng=1 m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u" model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1100 0 0 {name=M4R l=4u w=1.88u ng=1 m="1 as=1.128p ad=1.128p ps=4.96u pd=4.96u" model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1250 0 0 {name=M3R l=2u w=8u ng=1 m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u" model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1100 1400 0 0 {name=RC w=0.5e-6 l=45e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 1550 0 1 {name=MNBC l=4u w=7.32u ng=1 m="1 as=4.392p ad=4.392p ps=15.84u pd=15.84u" model=sg13_hv_nmos spiceprefix=X}
@@ -328,7 +328,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1480 1550 0 0 {name=MPCAS l=4u w=0.5u ng=1 m="1 a
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 1700 0 0 {name=MNCAS1 l=4u w=0.88u ng=1 m="1 as=0.528p ad=0.528p ps=2.96u pd=2.96u" model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 1850 0 0 {name=MNCAS2 l=4u w=0.88u ng=1 m="1 as=0.528p ad=0.528p ps=2.96u pd=2.96u" model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1860 1850 0 0 {name=MOFFVCAS l=0.5u w=1u ng=1 m="1 as=0.6p ad=0.6p ps=3.2u pd=3.2u" model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1100 0 0 {name=M4T l=4u w=2u ng=1 m="1 as=1.2p ad=1.2p ps=5.2u pd=5.2u" model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1100 0 0 {name=M4T l=4u w=1.88u ng=1 m="1 as=1.128p ad=1.128p ps=4.96u pd=4.96u" model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1250 0 0 {name=M3T l=2u w=8u ng=1 m="1 as=4.8p ad=4.8p ps=17.2u pd=17.2u" model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1400 0 0 {name=MTN l=2u w=4u ng=1 m="1 as=2.4p ad=2.4p ps=9.2u pd=9.2u" model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2720 1100 0 0 {name=MOFFVTNA
