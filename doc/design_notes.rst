@@ -247,8 +247,8 @@ vds on the low input, which must stay positive for the triode pair.
 
 The table gives the worst over both codes and polarities, from the extracted
 cell (``signoff sim -j 1 --samples 0 signoff/novagm.toml headroom --corner
-CORNER`` at commit 3a96b2b). The schematic gives M3 within 0.005 V on code 31
-and MG6 0.02 to 0.035 V higher, and its M2 pair reads -0.019 V at ff_cold.
+CORNER``, on the netlists of commit 8cff9c3). M3 is worst on code 31 at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -263,52 +263,58 @@ and MG6 0.02 to 0.035 V higher, and its M2 pair reads -0.019 V at ff_cold.
      - vcm (V)
    * - tt
      - 16
-     - 0.248
-     - 0.343
-     - 0.550
-     - 0.166
-     - 0.083
-     - 1.803
+     - 0.540
+     - 0.198
+     - 0.536
+     - 0.087
+     - 0.080
+     - 1.694
    * - ss_cold
      - 15
-     - -0.244
-     - 0.379
-     - 0.625
-     - 0.294
-     - 0.044
-     - 1.994
+     - 0.124
+     - 0.260
+     - 0.590
+     - 0.121
+     - 0.039
+     - 1.760
    * - ss_hot
      - 24
-     - -0.204
-     - 0.347
-     - 0.611
-     - 0.161
-     - 0.163
-     - 1.935
+     - 0.023
+     - 0.260
+     - 0.594
+     - 0.080
+     - 0.160
+     - 1.824
    * - ff_cold
      - 8
-     - 0.808
-     - 0.243
-     - 0.475
-     - 0.147
-     - 0.011
-     - 1.656
+     - 1.042
+     - 0.135
+     - 0.465
+     - 0.092
+     - 0.009
+     - 1.582
    * - ff_hot
      - 17
-     - 0.734
-     - 0.289
-     - 0.491
-     - 0.048
-     - 0.130
-     - 1.634
+     - 0.920
+     - 0.147
+     - 0.468
+     - 0.051
+     - 0.129
+     - 1.637
 
-M3 leaves saturation at the slow corners, where vcm is near 2 V on a 3.0 V
-supply, and is worst on code 31, where the RC drop is largest. The own row
-m3_headroom stands in the pending list (design failure note "High-side
-cascode out of saturation at 3.0 V"). MG6 is tightest at ff_hot. On this
-bench the output common mode sits 16 to 65 mV above vcm. The M2 pair is
+At commit 3a96b2b, before bias_core was changed for headroom, the same bench
+read M3 at -0.244 V at ss_cold and -0.204 V at ss_hot. vcm sat near 2 V at the
+slow corners on a 3.0 V supply, and the replicas that set vbp and vbpc ran M4R
+in triode, so the RC drop had to be long. bias_core now makes M3R and M3T M3
+units, so that M4R and M4T see about the drain voltage of the cells' M4, takes
+RTR in rppd (vcm 0.11 V lower at tt and 0.23 V lower at ss_cold), shortens RC
+to 45 um and narrows M4R and M4T to 1.88 um so that the vbp mirrors keep their
+currents (design failure note "High-side cascode out of saturation at 3.0
+V"). M3 is now met at every corner with 0.023 V to spare at ss_hot, the own
+row m3_headroom. MG6 is tightest at ff_hot and M4 at ff_cold. The M2 pair is
 closest to leaving the triode region at code 31 on the cold corners, where x
-is smallest.
+is smallest. On this bench the output common mode sits 30 to 36 mV above vcm
+on code 31.
 
 ``signoff sim -j 1 --samples 0 --schematic signoff/novagm.toml vd2_swing
 --corner tt`` drives one cell with 0.25 V peak per side at 2 kHz. VD2 swings

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design by reading and hand calculation. Each
 finding below was worked as a failing case, the plan was changed, and the
-last column names the run that covers it. Runs marked "tt now" have been run
-at the typical corner only. Their other corners are run by ``signoff run``
-but are not yet closed, and stand on the pending list.
+last column names the run that covers it. Rows judged at every corner are run
+by ``signoff run signoff/novagm.toml``, and the block benches named here were
+run by hand with ``signoff sim``.
 
 Plan review
 -----------
@@ -26,8 +26,10 @@ Plan review
      - Each M1 is a regulated cascode. A PMOS-input booster per side holds
        VD2 at the vd2 line.
      - ``hd3`` at every corner, trimmed code and code 0. ``booster`` at every
-       corner. ``vd2_swing`` (gm_cell, 0.25 V peak per side) at tt now,
-       ff_cold pending.
+       corner. ``vd2_swing`` (gm_cell, 0.25 V peak per side) at tt and at
+       ff_cold, where VD2 swings by 6.6, 12.0 and 29.7 mVpp at codes 0, 16
+       and 31 (``signoff sim -j 1 --samples 0 --schematic signoff/novagm.toml
+       vd2_swing --corner ff_cold`` at commit 8cff9c3).
    * - R2
      - The Gm budget used the ss_cold overdrive, so a 10 pF Cu put code 16
        near 8 kHz. Thermal noise was under-estimated.
@@ -47,14 +49,16 @@ Plan review
      - high
      - vcm set by an M2 replica over a tail-headroom resistor (VS about
        0.28 V), M3 wide in its own well, PMOS stack within 0.5 V.
-     - ``headroom`` at tt now, with the output at vcm + 0.29 V. ss_hot and
-       ss_cold pending.
+     - ``headroom`` at every corner, one cell with its CM loop closed and the
+       output at vcm + 0.29 V, at the trimmed code and code 31, own row
+       ``m3_headroom`` (H3).
    * - R5
      - With floating nodes and a CMFB that steers part of M4's current, the
        output common mode takes 12 to 22 us to return.
      - high
-     - The ladder holds every node at vdd in power-down. The CMFB drives the
-       whole M4 current. The vcm buffer has a start-up kick.
+     - The ladder holds every node at vss in power-down, and clamps from vdd
+       with their gates at vcm lift the nodes while vcm rises (H4). The CMFB
+       drives the whole M4 current. The vcm buffer has a start-up kick.
      - ``wakeup`` at every corner, code 0, nodes held at vdd and started
        at vss.
    * - R6
@@ -70,14 +74,16 @@ Plan review
      - medium
      - Adc is 72 dB or more at every code, so the loss differs by less than
        0.01 dB.
-     - ``trim`` at every corner, with ``gm`` for Adc. ff_cold pending.
+     - ``trim`` at every corner (row ``fc_trimmed``), with ``gm`` for Adc.
    * - R8
      - The input common-mode sensitivity is -dV/Vov_sat, and no window was
        stated.
      - medium
      - The window is measured and goes into the datasheet.
-     - ``input_cm`` (response at vcm - 60 mV and vcm + 30 mV) at tt now,
-       code 31 at ss_cold pending.
+     - ``input_cm`` (response at vcm - 60 mV and vcm + 30 mV, codes 16 and
+       31) at tt and at ss_cold, where the gain moves by 0.014 dB at code 16 and 0.007 dB at code 31,
+       and fc by under 0.01 % (``signoff sim -j 1 --samples 0 --schematic
+       signoff/novagm.toml input_cm --corner ss_cold`` at commit 8cff9c3).
    * - R9
      - A bias within 2 % judged on a gate voltage hides a tail current 19 %
        low.
@@ -155,7 +161,7 @@ figures are from the schematic unless the column says otherwise.
      - high
      - M4 at 4/8 with 4.8 pF CM compensation, booster inputs 8/8, mirror
        1/32, tail current four times higher, 1.6 pF booster capacitors (now
-       1.2 pF, for wake-up, see F6). On
+       1.8 pF returned to the tail, for wake-up, see H4). On
        the extracted cell the noise is 94.7 uV at tt and 102.8 uV at ff_hot,
        its worst corner (``signoff run signoff/novagm.toml``, commit d227cbb).
        At ff_cold M4 carries 33 %, the booster 48 % and M2 19 % (schematic).
@@ -255,9 +261,9 @@ figures are from the schematic unless the column says otherwise.
        vd2b, c4a, c4b, bta, btb, cmr, vdl) in bands equal to their shift for a
        2 % higher reference current, bias_core's currents and the supply
        current. The layout labels every inner net on its first track, so the
-       extraction keeps these names. headroom still probes gm_cell's
-       devices, so it runs on the schematic only (``--schematic``), and
-       m3_headroom, its row, stands in the pending list.
+       extraction keeps these names. headroom reads its margins from twin
+       devices driven from these nets (H3), so it runs on the extraction
+       too.
      - ``wakeup`` on the extraction.
    * - G3
      - A kind-analog row fails while its bench holds a listed cell without
@@ -297,3 +303,100 @@ figures are from the schematic unless the column says otherwise.
        ``model_codes`` bench, codes 0, 16 and 31 from block simulations
        alone, about 4 s a corner.
      - ``.ci/run`` on a clean clone.
+
+Review of the built filter
+--------------------------
+
+The built filter at commit 7cb3571 was reviewed by reading its netlists,
+benches, layout script and records, and by running its CI on a clean clone.
+H1 to H7 are its findings. Each row names the test or run that now covers
+it, with figures from the extracted cell unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - ``wakeup`` timed each band by its last crossing and never looked at
+       the end of the window, so a net that passed through its band and then
+       left it for good read as settled when it left.
+     - high
+     - The band logic is one file, benches/wakeup_bands.ctl, which reads every
+       error again at the end of the window. A band outside at the end, one
+       that never crossed its edge, or one with no vector is named, and the
+       bench then prints no t_wake_us, so the rows fail (design failure note
+       "Wake-up bench blind to a band left for good").
+     - tests/test_wakeup_bands.py runs a PWL deck through the same file: a
+       net that settles gives 13.00 us, one that leaves its band gives no
+       figure and is named. ``wakeup`` at every corner.
+   * - H2
+     - ``cmfb`` and ``booster`` took 180 degrees plus the phase at the first
+       falling unity crossing, with no check of the loop gain below it. A
+       loop of the wrong sign read over 200 degrees and passed.
+     - high
+     - benches/margin.ctl requires the loop gain's real part at the lowest
+       frequency to be above 1, takes the smallest margin over every unity
+       crossing, and gives no figure for a reversed loop, a loop under 1 or
+       a loop with no crossing. The sweeps start at 1 mHz, below the CM
+       loop's dominant pole (design failure note "Phase margin bench that
+       could not fail").
+     - tests/test_loopgain.py on synthetic loops through ngspice (two-pole
+       loop 51.90 degrees against 51.90 by hand, reversed, under 1, three
+       crossings in both orders, Tian's expression in both polarities). The
+       fault ``cmfb_inputs_swapped_pm`` on ``cmfb_pm``.
+   * - H3
+     - ``headroom`` held the outputs from the vcm pin with the CM loop open,
+       so vcm and M4's current were not the filter's, and it read device
+       probes that the extraction renumbers, so ``m3_headroom`` had no value
+       on the extracted cell.
+     - high
+     - One cell with its CM loop closed, a floating source forcing only the
+       output difference, at the trimmed code and code 31, with margins from
+       twin devices driven from labelled nets (design failure note "Headroom
+       bench with its common-mode loop open"). On that bench M3 read
+       -0.244 V at ss_cold. bias_core now makes M3R and M3T M3 units, RTR is
+       rppd, RC is 45 um and M4R and M4T are 1.88 um wide, which meets the
+       row at every corner, worst 0.023 V at ss_hot (design failure note
+       "High-side cascode out of saturation at 3.0 V").
+     - ``headroom`` at every corner on the extracted cell, own row
+       ``m3_headroom``. tests/test_headroom.py checks the twins against the
+       device's own probe.
+   * - H4
+     - Wake-up was 19.49 us at ss_cold against 20 us, 2.5 % of margin.
+     - high
+     - The booster capacitors CBA and CBB go to the tail at 1.8 pF, and
+       clamps from vdd with their gates at vcm lift the ladder nodes at
+       enable (design failure note "Wake-up with 2.5 % of margin at the slow
+       corners"). With the bias change of H3 the worst is 15.88 us at ss_hot.
+     - Own row ``wakeup_margin``, 16 us at every corner.
+   * - H5
+     - codes.sp saved every node of its 32 sweeps, 2.85 GB and 298 s a run.
+     - medium
+     - codes, findcode.ctl, response, hd3, function, supply, cmfb, booster
+       and the model's filter deck save only the vectors they read, and the
+       looping decks free each plot. One codes run at tt peaks at 72 MB
+       against 3.49 GB.
+     - Design notes, section CI budget, from the clean-clone CI run.
+   * - H6
+     - A 733-line matplotlib renderer redrew the xschem sheets.
+     - low
+     - ``make schematic-png`` has xschem write each sheet's SVG and
+       rsvg-convert make the PNG. The renderer and its tests are removed.
+     - ``make schematic-png``.
+   * - H7
+     - The design notes gave a 2.4 pF CM capacitor and the old capacitor
+       sides, R5 said the nodes are held at vdd, R1, R4 and R8 still said
+       "tt now" and "pending", and the rhigh comments disagreed with the
+       kit.
+     - low
+     - Corrected from the netlists. The kit's rhigh model takes 0.04 um off
+       the width twice (in the subcircuit and in the model's xw), so RP and
+       RN are 2.75 Mohm and RC 272 kohm at tt in ngspice (a DC sweep of each
+       resistor alone). The review's 2.5 Mohm and 248 kohm take the width
+       off once. RC is now 45 um, 146 kohm (H3).
+     - Reading, and the resistor sweep above.

@@ -212,7 +212,59 @@ well. The slower wake-up therefore comes with the saturated replica and the
 shorter RC, not with the lower tail. The last bands to settle are the tail
 and vd2 of the cells, behind the drain reference.
 
-The fourth attempt was reverted (commit 6ed9522), and the row stays unmet
-with its best figure from the drawn design, -0.244 V at ss_cold on code 31 on
-the extracted cell (-0.243 V on the schematic). The fourth attempt can be
-taken up again once wake-up at ss_hot has about 1 us to spare.
+The fourth attempt was reverted (commit 6ed9522) while wake-up had no room
+for it.
+
+Fix
+---
+
+The wake-up change (booster capacitors to the tail and clamps on the ladder
+nodes, design failure note "Wake-up with 2.5 % of margin at the slow
+corners") brought wake-up at ss_hot to 14.82 us, and the fourth attempt was
+taken up again on top of it. As it stood it met m3_headroom but put wake-up
+at ss_hot at 16.20 us, over the own row wakeup_margin of 16 us. With M4R and
+M4T narrowed from 2 to 1.88 um, which keeps the vbp mirrors at their earlier
+current (1.166 against 1.164 uA in M4R at tt, and vbp within 1 mV), every
+row that the change can move was met (``signoff sim -j 1 --samples 0
+signoff/novagm.toml BENCH --corner CORNER`` on the netlists of commit
+8cff9c3, extracted cell):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M3 (V)
+     - M4 (V)
+     - MG6 (V)
+     - Wake-up (us)
+   * - tt
+     - 0.540
+     - 0.198
+     - 0.087
+     - 12.96
+   * - ss_cold
+     - 0.124
+     - 0.260
+     - 0.121
+     - 13.92
+   * - ss_hot
+     - 0.023
+     - 0.260
+     - 0.080
+     - 15.88
+   * - ff_cold
+     - 1.042
+     - 0.135
+     - 0.092
+     - 10.74
+   * - ff_hot
+     - 0.920
+     - 0.147
+     - 0.051
+     - 11.90
+
+The same change with RC at 60 um gave M3 at -0.054 V at ss_hot and was not
+kept. Both margins that the fix leaves at ss_hot are thin, 0.023 V on M3 and
+0.12 us on wake-up, so a later change to the bias or the booster must rerun
+both rows there. The other rows were run at every corner by the sign-off
+runs named in the datasheet.
