@@ -625,8 +625,9 @@ without rshunt); the other rows are from the circuit before that change
 and before the power-down switches were added, run with rshunt. The error
 amplifier does not enter what they measure, and the switches are off in
 operation; they were not run again. The headroom rows are from the
-closed-loop bench on the present circuit (``signoff sim -j 1 --samples 0
-signoff/crossings/crossings.toml headroom`` at commit 6ed9522, schematic).
+closed-loop bench with the bias_core of the headroom fix (``signoff sim -j 1
+--samples 0 signoff/crossings/crossings.toml headroom`` at commit 8cff9c3,
+schematic).
 
 .. list-table::
    :header-rows: 1
@@ -647,20 +648,20 @@ signoff/crossings/crossings.toml headroom`` at commit 6ed9522, schematic).
      - 95.5
      - 95.9
    * - headroom: M3 high side (V)
-     - -0.109
-     - 0.155
-     - 0.077
-     - 0.457
+     - 0.219
+     - 0.342
+     - 0.313
+     - 0.768
    * - headroom: M4, MG6 (V)
-     - 0.328, 0.244
-     - 0.277, 0.061
-     - 0.258, 0.162
-     - 0.398, 0.201
+     - 0.192, 0.130
+     - 0.138, 0.063
+     - 0.144, 0.107
+     - 0.229, 0.116
    * - headroom: M2 low input triode (V)
-     - 0.010
-     - 0.109
      - 0.009
-     - 0.109
+     - 0.108
+     - 0.008
+     - 0.108
    * - vd2_swing: code 31 (mVpp)
      - 23.9
      - 9.3
@@ -687,12 +688,11 @@ signoff/crossings/crossings.toml headroom`` at commit 6ed9522, schematic).
      - 73.0
      - 75.7
 
-The only block that fails is the high-side cascode M3 on the slow corners at
-3.0 V. With the output at vcm + 0.29 V and vcm near 1.9 to 2.0 V, M4 and M3
-share about 0.7 V, and M3 leaves saturation by 0.11 V at code 31 of
-ss_3v0_cold. The locked corners show it too (-0.24 V at ss_cold, -0.20 V at
-ss_hot), so the row m3_headroom holds headroom.m3_high_side_margin_v at 0 V
-or more at every corner, and stands in signoff/pending. The M2 triode margin
+Every block works at the crossings. Before the headroom fix the high-side
+cascode M3 left saturation by 0.11 V at code 31 of ss_3v0_cold (commit
+6ed9522), as it did at the locked slow corners. With the fix it keeps
+0.22 V there, and the row m3_headroom holds it at every locked corner
+(section Operating point). The M2 triode margin
 at the low input is 0.01 V on the slow crossings and -0.019 V at ff_cold on
 the schematic, which is the HD3 case of the cold corners. fc stays inside the trim range on
 both passive crossings, so trim_reach_low and trim_reach_high are not at
