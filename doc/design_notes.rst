@@ -168,8 +168,8 @@ common mode away from vcm. On the first cut the passband gain at code 16 was
 0.86 dB at vcm - 60 mV, 0.19 dB at vcm and -0.15 dB at vcm + 30 mV, because Gm
 followed the input common mode through VDS of M2. The drain-reference
 follower (design review, F6 and F7) makes VDS of M2 follow the tail, and the
-gain now moves by 0.062 dB at most over the same range at the crossings
-(schematic, section Crossings). fc does not move. Drive the inputs from the
+gain now moves by 0.034 dB at most over the same range at the crossings
+(schematic at commit 8cff9c3, section Crossings), and fc by under 0.001 %. Drive the inputs from the
 vcm pin.
 
 Output common mode
@@ -625,9 +625,11 @@ without rshunt); the other rows are from the circuit before that change
 and before the power-down switches were added, run with rshunt. The error
 amplifier does not enter what they measure, and the switches are off in
 operation; they were not run again. The headroom rows are from the
-closed-loop bench with the bias_core of the headroom fix (``signoff sim -j 1
---samples 0 signoff/crossings/crossings.toml headroom`` at commit 8cff9c3,
-schematic).
+closed-loop bench with the bias_core of the headroom fix, and the input_cm
+rows were run again with it too (``signoff sim -j 1 --samples 0
+signoff/crossings/crossings.toml BENCH`` at commit 8cff9c3, schematic). The
+lower vcm of that fix took the largest gain change over the input
+common-mode window from 0.062 to 0.034 dB.
 
 .. list-table::
    :header-rows: 1
@@ -668,15 +670,15 @@ schematic).
      - 23.9
      - 9.6
    * - input_cm: fc at codes 16, 31 (kHz)
-     - 12.11, 21.42
-     - 10.25, 17.96
-     - 13.41, 23.71
-     - 8.52, 14.90
+     - 12.09, 21.34
+     - 10.27, 17.98
+     - 13.40, 23.64
+     - 8.49, 14.84
    * - input_cm: gain change over -60..+30 mV (dB)
-     - 0.062
-     - 0.043
-     - 0.060
-     - 0.042
+     - 0.012
+     - 0.033
+     - 0.020
+     - 0.034
    * - booster: phase margin (deg)
      - 78.7
      - 78.5

@@ -605,12 +605,13 @@ Input common mode
 -----------------
 
 Drive inp and inn with the common mode of the vcm pin, for example by
-referring your driving stage to vcm. The passband gain moves by 0.062 dB at most
+referring your driving stage to vcm. The passband gain moves by 0.034 dB at most
 while the input common mode lies between vcm - 60 mV and vcm + 30 mV, and fc
-does not move. This window was measured on the schematic with the input_cm
+moves by under 0.001 %. This window was measured on the schematic with the input_cm
 bench at the four crossings of supply, temperature and passives that no corner
 of the table covers (``signoff sim -j 1 --samples 0
-signoff/crossings/crossings.toml input_cm --corner CROSSING``, design notes,
+signoff/crossings/crossings.toml input_cm --corner CROSSING`` at commit
+8cff9c3, design notes,
 sections "Input common mode" and "Crossings"). The level of vcm at tt can be
 read from the wake-up curve below.
 

@@ -36,7 +36,7 @@ from the sign-off runs. What is not met or not built stands in
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V analog rail and ground |
-| inp, inn | input | differential input, 1 Vpp full scale, common mode from the vcm pin (the passband gain moves by 0.062 dB at most from vcm - 60 mV to vcm + 30 mV, schematic, design notes, Crossings) |
+| inp, inn | input | differential input, 1 Vpp full scale, common mode from the vcm pin (the passband gain moves by 0.034 dB at most from vcm - 60 mV to vcm + 30 mV, schematic at commit 8cff9c3, design notes, Crossings) |
 | outp, outn | output | differential output, 2 pF per side within 10 %, the same in trim and in use |
 | vcm | output | common-mode reference for the driving stage, up to 20 pF and no DC load |
 | iref | input | 2 uA reference current into the pin |
