@@ -97,6 +97,12 @@ def test_model_check_picked_code_last():
     assert table["fc_transistor_khz"][-1] == pytest.approx(9.74)
 
 
+def test_model_check_picked_check_code_repeated_last():
+    table = plots.read_model_check(CASES / "plots_model_check_picked_16.csv")
+    assert list(table["code"]) == [0, 16, 31, 16]
+    assert int(table["code"][-1]) == 16
+
+
 def test_model_check_without_code_sixteen_fails(tmp_path):
     text = (CASES / "plots_model_check.csv").read_text().replace("\n16,", "\n15,")
     (tmp_path / "model_check.csv").write_text(text)

@@ -408,6 +408,9 @@ def run_check():
     for code in codes:
         progress(f"code {code}: model {fc[code] / 1e3:.4f} kHz, transistors {fc_transistor[code] / 1e3:.4f} kHz, "
                  f"{errors[code]:+.2f} %")
+
+    # write the picked code last even where it is a check code, since the curves read it there
+    for code in CHECK_CODES + (picked,):
         rows.append([code, f"{fc[code] / 1e3:.6g}", f"{fc_transistor[code] / 1e3:.6g}", f"{errors[code]:.6g}"])
     write_csv(bench.workdir / "model_check.csv", ["code", "fc_model_khz", "fc_transistor_khz", "error_pct"], rows)
 

@@ -39,6 +39,7 @@ These inputs were written for the project's own tests.
 | plots_model_codes.csv | in the form of the model bench's model_codes.csv, with fc = 5.1 x 1.04^code |
 | plots_model_codes_garbled.csv | plots_model_codes.csv with one field of row 12 broken by the letter x |
 | plots_model_check.csv | in the form of model_check.csv: codes 0, 16, 31 and a picked code 17 |
+| plots_model_check_picked_16.csv | plots_model_check.csv with the picked code 16, written again as the last row |
 | plots_model_noise.csv | in the form of model_noise.csv: 1000 nV/rtHz x sqrt(1 + 1000/f) |
 | plots_model_noise_nan.csv | plots_model_noise.csv with one value replaced by nan |
 | margin_two_pole.sp | hand-written deck whose control block writes a loop gain of 1000 with poles at 10 kHz and 10 MHz (margin 51.90 degrees by hand) and runs benches/margin.ctl on it |
