@@ -90,7 +90,8 @@ Min, typical and max of every row over the corners, with the model beside the tr
 <!-- end of results table -->
 
 How each figure was reached, and what was tried and failed, is in the design
-notes, the design review's section "Review of the first cut", the gm_cell
+notes, the design review's sections "Review of the first cut" and "Review of
+the built filter", the gm_cell
 layout user guide and the design failure notes (doc/failures).
 
 ## Using it
@@ -117,7 +118,7 @@ make check        # pytest, then signoff run on every configuration, then the pe
 
 `make check` takes about 21 minutes on eight cores. The block benches are
 run by hand, for example
-`signoff sim signoff/novagm.toml headroom --corner ss_cold --schematic`.
+`signoff sim signoff/novagm.toml vd2_swing --corner ff_cold --schematic`.
 The CI time of each part is in the design notes, section "CI budget".
 
 ## Layout of the project
