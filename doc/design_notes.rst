@@ -851,7 +851,11 @@ so the model uses the simulated Gm and prints the law only as a check. The
 largest fc error is at code 0, where the cell's parasitic pole is lowest
 (about 560 to 760 kHz against 1.3 to 2 MHz at code 16). On the schematic the
 model agrees within 0.62 % (``signoff run -j 4 signoff/novagm.toml -D
-view=schematic -D gm_layout= -D gm_extracted=`` at commit 11a2b74).
+view=schematic -D gm_layout= -D gm_extracted=`` at commit 11a2b74). The
+table was not made again after the wake-up and headroom changes. The
+extracted run at commit 437e8ce gives model_agreement 0.38 % at tt and
+0.65 % at ff_hot, its worst, and the model picks code 16 at tt (README
+results table).
 
 The model's noise reads 2 to 13 % above the noise row, and its passband gain
 is 0.001 dB against 0.009 dB on transistors. The fit of a single flicker
@@ -873,11 +877,11 @@ the six-tone trim on 1000 parts per corner with each unit's Gm drawn at the
 sigma of the two-cell mismatch samples (trim_parts.csv), fc against
 temperature at the code trimmed at 27 C (fc_temperature.csv), and the
 model's input noise density from 10 Hz to 100 kHz (noise_density.csv).
-In the records made at commit 4c98881, every one of the 1000 parts at each
-corner trims to within 10.0 kHz +-3 % (9.76 to 10.19 kHz, Gm sigma 0.68 %
-per cell from the samples of the run at 11a2b74), and fc at the code trimmed
-at 27 C moves by +17.8 % at -20 C and -16.8 % at 85 C, in line with the
-transistors' reported fc_drift of 17.9 %. The filter must therefore be
+In the records made at commit 6b25407, every one of the 1000 parts at each
+corner trims to within 10.0 kHz +-3 % (9.76 to 10.19 kHz, Gm sigma 0.51 %
+per cell from the samples of the extracted run at 437e8ce), and fc at the
+code trimmed at 27 C moves by +17.7 % at -20 C and -16.7 % at 85 C, in line
+with the transistors' reported fc_drift of 17.9 %. The filter must therefore be
 trimmed at the temperature of use, or the temperature dependence of Gm
 compensated, which the specification does not ask for.
 
