@@ -889,16 +889,14 @@ CI budget
 ---------
 
 CI runs pytest, then ``signoff run`` on signoff/gm_cell.toml and on
-signoff/novagm.toml. On a clean clone at commit 012d8bd, with an empty HOME,
-``.ci/run`` took 20.8 minutes of wall time on eight cores and 133.1
-CPU-minutes of user time (5.0 of system time), against the budget of 30
-minutes and 180 CPU-minutes. Its three faults took 128 s. The table gives the time of each bench in
-the extracted run at commit 11a2b74 (``signoff run -j 4 signoff/novagm.toml``,
-beside the schematic run on the other four threads), summed over its runs from
-the files that each run wrote: 142.6 minutes in all, and 36 minutes of wall
-time in that shared setting. The model benches added 2.5 minutes. The model
-fault came after that run. It rebuilds trim_dac's netlist and reruns
-model_codes at five corners, each about 4 s on one thread.
+signoff/novagm.toml. On a clean clone at commit 0b6d235, with an empty HOME,
+``.ci/run`` took 22.9 minutes of wall time on eight cores and 157.5
+CPU-minutes of user time (0.9 of system time), timed with ``time``, against
+the budget of 30 minutes and 180 CPU-minutes. Both configurations ended
+SIGNOFF PASS. pytest took 12 s, signoff/gm_cell.toml under a minute, the
+spec check of signoff/novagm.toml 1130 s and its four faults 215 s. The
+table gives the time of each bench in that run, summed over its runs from
+the files that each run wrote: 147.8 minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -906,45 +904,45 @@ model_codes at five corners, each about 4 s on one thread.
    * - Bench
      - Runs
      - Minutes
-   * - codes (5 corners and 20 mismatch samples, 32 operating points each)
+   * - codes (5 corners and 20 mismatch samples, 32 AC sweeps each)
      - 25
-     - 55.5
-   * - wakeup (Sparse)
-     - 5
-     - 19.6
+     - 54.2
    * - trim
      - 15
-     - 18.0
+     - 18.3
+   * - wakeup (Sparse)
+     - 5
+     - 16.4
    * - response
      - 25
-     - 12.6
-   * - noise (Sparse)
-     - 5
-     - 9.9
+     - 12.4
    * - hd3
      - 10
-     - 9.8
+     - 11.5
    * - function
      - 5
-     - 8.9
+     - 10.5
+   * - noise (Sparse)
+     - 5
+     - 9.5
+   * - headroom (trim search on the macro, then the lone cell)
+     - 5
+     - 5.6
    * - model (block decks, cell noise, filter AC at four codes)
      - 5
-     - 2.2
-   * - model_codes (block decks at codes 0, 16 and 31)
-     - 5
-     - 0.3
-   * - offset, gm_pair, supply, cmfb, booster, drift, headroom
+     - 2.4
+   * - cmfb, offset, supply, gm_pair, drift, model_codes, booster
      - 61
-     - 5.7
-   * - the two CMFB faults (function at tt, response at five corners)
-     - 6
-     - 2.5 of wall time
+     - 7.0
+   * - the four faults (function at tt, response, cmfb and model_codes at five corners, each after a rebuild)
+     - 16
+     - 3.6 of wall time
 
-The closed-loop headroom bench came after these runs. It takes 57 to 68 s
-of one thread per corner on the extracted cell (runs at commit 3a96b2b),
-because every operating point solves the whole macro beside the lone cell,
-so it adds about 5 CPU-minutes to a sign-off run. The open-loop bench that it
-replaced took a few seconds.
+The headroom bench takes about a minute of one thread per corner, because
+every operating point solves the whole macro beside the lone cell. The cmfb
+and booster sweeps start at 1 mHz, so that the sign of the loop gain is read
+below the CM loop's dominant pole, which doubles their points and costs
+under a minute in all.
 
 Three changes kept the extracted ladder inside the budget. The project's
 extraction joins each chain of 40 resistor stripes into four sections, which

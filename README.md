@@ -119,7 +119,7 @@ make datasheet RUN_COMMIT=...  # doc/datasheet.rst from the schematic and extrac
 make check        # pytest, then signoff run on every configuration, then the pending list
 ```
 
-`make check` takes about 21 minutes on eight cores. The block benches are
+`make check` takes about 23 minutes on eight cores and 158 CPU-minutes (`.ci/run` on a clean clone at commit 0b6d235). The block benches are
 run by hand, for example
 `signoff sim signoff/novagm.toml vd2_swing --corner ff_cold --schematic`.
 The CI time of each part is in the design notes, section "CI budget".
