@@ -361,8 +361,9 @@ it, with figures from the extracted cell unless it says otherwise.
        bench with its common-mode loop open"). On that bench M3 read
        -0.244 V at ss_cold. bias_core now makes M3R and M3T M3 units, RTR is
        rppd, RC is 45 um and M4R and M4T are 1.88 um wide, which meets the
-       row at every corner, worst 0.023 V at ss_hot (design failure note
-       "High-side cascode out of saturation at 3.0 V").
+       row at every corner, worst 0.023 V at ss_hot on the extracted cell
+       (``signoff run -j 3 signoff/novagm.toml`` at commit 437e8ce, design
+       failure note "High-side cascode out of saturation at 3.0 V").
      - ``headroom`` at every corner on the extracted cell, own row
        ``m3_headroom``. tests/test_headroom.py checks the twins against the
        device's own probe.
@@ -372,15 +373,19 @@ it, with figures from the extracted cell unless it says otherwise.
      - The booster capacitors CBA and CBB go to the tail at 1.8 pF, and
        clamps from vdd with their gates at vcm lift the ladder nodes at
        enable (design failure note "Wake-up with 2.5 % of margin at the slow
-       corners"). With the bias change of H3 the worst is 15.88 us at ss_hot.
+       corners"). With the bias change of H3 the worst is 15.88 us at ss_hot
+       on the extracted cell (``signoff run -j 3 signoff/novagm.toml`` at
+       commit 437e8ce).
      - Own row ``wakeup_margin``, 16 us at every corner.
    * - H5
      - codes.sp saved every node of its 32 sweeps, 2.85 GB and 298 s a run.
      - medium
      - codes, findcode.ctl, response, hd3, function, supply, cmfb, booster
        and the model's filter deck save only the vectors they read, and the
-       looping decks free each plot. One codes run at tt peaks at 72 MB
-       against 3.49 GB.
+       looping decks free each plot. One codes run at tt on the extracted
+       cell peaks at 72 MB against 3.49 GB (``signoff sim -j 1 --samples 0
+       signoff/novagm.toml codes --corner tt`` at commits 4342357 and
+       7cb3571).
      - Design notes, section CI budget, from the clean-clone CI run.
    * - H6
      - A 733-line matplotlib renderer redrew the xschem sheets.
