@@ -26,6 +26,12 @@ rtrim0 trim0_src trim0 1k
 * en pin through 1 k
 ren en_src en 1k
 
+* range pin through 1 k, and every frequency of a bench scaled with the range
+.param range=0
+vrange range_src 0 {range*vdd}
+rrange range_src range 1k
+.csparam fscale={1+range}
+
 * inputs through 1 k per side from the vcm pin
 rinp inp_src inp 1k
 rinn inn_src inn 1k
@@ -37,4 +43,4 @@ coutn outn 0 {cload}
 cvcm vcm 0 20p
 
 * macro
-xdut vdd vss inp inn outp outn vcm iref en trim4 trim3 trim2 trim1 trim0 novagm
+xdut vdd vss inp inn outp outn vcm iref en trim4 trim3 trim2 trim1 trim0 range novagm

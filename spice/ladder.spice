@@ -1,9 +1,10 @@
 * novagm ladder
 
-.subckt ladder inp inn outp outn en enb vd2 vtr vtn vbp vbpc vbf vcm vdd vss
+.subckt ladder inp inn outp outn en enb range vd2 vtr vtn vbp vbpc vbf vcm vdd vss
 
-* capacitor sides in um: Cu = 15.72 pF, less each node's grounded load over two
-.param side1=56.96 side2=63.61 side3=57.47
+* fixed capacitor sides in um: each node's 10 kHz capacitance less its switched
+* section, less half of its grounded load
+.param side1=35.64 side2=53.70 side3=26.43
 
 * each cell's loop-break pin pairs are joined here by wire
 
@@ -23,21 +24,21 @@ xg32 outp outn n2n n2p vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g32 cmfb_g32 boost_
 xg23 n2p n2n outp outn vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_g23 cmfb_g23 boost_a_g23 boost_a_g23 boost_b_g23 boost_b_g23 vtr en enb gm_cell
 xgrl outp outn outn outp vd2 vtn vbp vbpc vbf vcm vdd vss cmfb_grl cmfb_grl boost_a_grl boost_a_grl boost_b_grl boost_b_grl vtr en enb gm_cell
 
-* C1 = 2 Cu, as antiparallel cap_cmim pairs so that the bottom plates balance
+* fixed floating parts, as antiparallel cap_cmim pairs so that the bottom plates balance
 xc1a n1p n1n cap_cmim w={side1*1u} l={side1*1u}
-xc1b n1p n1n cap_cmim w={side1*1u} l={side1*1u}
-xc1c n1n n1p cap_cmim w={side1*1u} l={side1*1u}
-xc1d n1n n1p cap_cmim w={side1*1u} l={side1*1u}
-
-* C2 = 2 Cu
+xc1b n1n n1p cap_cmim w={side1*1u} l={side1*1u}
 xc2a n2p n2n cap_cmim w={side2*1u} l={side2*1u}
-xc2b n2p n2n cap_cmim w={side2*1u} l={side2*1u}
-xc2c n2n n2p cap_cmim w={side2*1u} l={side2*1u}
-xc2d n2n n2p cap_cmim w={side2*1u} l={side2*1u}
-
-* C3 = Cu, of which the 2 pF output load per side supplies 1 pF
+xc2b n2n n2p cap_cmim w={side2*1u} l={side2*1u}
 xc3a outp outn cap_cmim w={side3*1u} l={side3*1u}
 xc3b outn outp cap_cmim w={side3*1u} l={side3*1u}
+
+* switched sections, half of each node's capacitance, in 7.9 pF range_switch units
+* connected while range is low
+xsw1a n1p n1n range vcm en vdd vss range_switch
+xsw1b n1p n1n range vcm en vdd vss range_switch
+xsw2a n2p n2n range vcm en vdd vss range_switch
+xsw2b n2p n2n range vcm en vdd vss range_switch
+xsw3 outp outn range vcm en vdd vss range_switch
 
 * node hold in power-down: each node pulled to vss while en is low
 * The cells then wake up from vss, where M4 lifts the nodes at twice its bias
