@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from novagm import bench_drift, bench_trim
+from novagm.bench import Bench, BenchError
 
 PROJECT = Path(__file__).resolve().parents[1]
 CASES = PROJECT / "tests" / "cases"
@@ -140,3 +141,22 @@ def test_missing_environment(signoff, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR")
     assert bench_trim.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, level", [(None, 0.0), ("0", 0.0), ("1", 1.0), ("0.5", 0.5)])
+def test_range_level(signoff, monkeypatch, tmp_path, text, level):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_RANGE", text)
+    bench = Bench("trim")
+    assert bench.range_level == level
+    assert bench.fscale == 1.0 + level
+    assert f".param range={level:g}\n" in bench.deck("probe", 16, [], [])
+
+
+@pytest.mark.parametrize("text", ["one", "", "2", "-1"])
+def test_range_level_garbled(signoff, monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_RANGE", text)
+    with pytest.raises(BenchError):
+        Bench("trim")

@@ -43,6 +43,18 @@ def tone_periods(freq_hz):
     return max(1, round(freq_hz * SETTLE_S))
 
 
+def range_level(environ):
+    """Level of the range pin from SIGNOFF_RANGE, as a fraction of vdd, 0 when unset."""
+    text = environ.get("SIGNOFF_RANGE", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_RANGE is not a number: {text!r}") from None
+    if not 0.0 <= value <= 1.0:
+        raise BenchError(f"SIGNOFF_RANGE must lie from 0 to 1, got {value:g}")
+    return value
+
+
 class Bench:
     """Writes and runs the decks of one bench in SIGNOFF_DIR."""
 
@@ -60,6 +72,8 @@ class Bench:
         self.netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
         self.workdir = Path(environ["SIGNOFF_DIR"]).resolve()
         self.corner = environ.get("SIGNOFF_CORNER", "")
+        self.range_level = range_level(environ)
+        self.fscale = 1.0 + self.range_level
         self.timeout = RUN_TIMEOUT_S
 
         # check the project root
@@ -83,7 +97,7 @@ class Bench:
             ]
         # The fixture sets code=16 first. ngspice keeps the last definition and
         # derives the bit parameters from it.
-        lines += [f".param code={code}"]
+        lines += [f".param code={code}", f".param range={self.range_level:g}"]
         if load_f is not None:
             lines += [f".param cload={load_f:g}"]
         lines += [
