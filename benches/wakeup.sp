@@ -19,20 +19,24 @@ vsn inn_src vcm dc 0
 
 * power-down current, held 4 ms with en low
 * Nothing switches here, so microsecond steps serve. The reading counts only
-* if its two last milliseconds differ by under 1 %.
-alterparam t_enable = 10m
-reset
-save i(vdd)
-tran 1u 4m 0 10u
-meas tran ipd_early avg i(vdd) from=2m to=3m
-meas tran ipd_late avg i(vdd) from=3m to=4m
-let ipd_drift_pct = abs(ipd_late / ipd_early - 1) * 100
-echo "ipd_drift_pct = $&ipd_drift_pct"
-if ipd_drift_pct < 1
-  let ipd_na = -ipd_late * 1e9
-  echo "ipd_na = $&ipd_na"
-else
-  echo "power-down current not settled"
+* if its two last milliseconds differ by under 1 %. The 20 kHz range runs the
+* wake-up alone, since the pd_current bench holds the power-down current at
+* every level of the range pin and the supply current is the same in both ranges.
+if fscale < 1.5
+  alterparam t_enable = 10m
+  reset
+  save i(vdd)
+  tran 1u 4m 0 10u
+  meas tran ipd_early avg i(vdd) from=2m to=3m
+  meas tran ipd_late avg i(vdd) from=3m to=4m
+  let ipd_drift_pct = abs(ipd_late / ipd_early - 1) * 100
+  echo "ipd_drift_pct = $&ipd_drift_pct"
+  if ipd_drift_pct < 1
+    let ipd_na = -ipd_late * 1e9
+    echo "ipd_na = $&ipd_na"
+  else
+    echo "power-down current not settled"
+  end
 end
 
 * wake-up from the power-down state, en at 5 us
@@ -47,12 +51,14 @@ echo "idd_ua = $&idd_ua"
 .include wakeup.ctl
 
 * supply current at the highest code, enabled from the start
-alterparam code = 31
-alterparam t_enable = 10n
-reset
-save i(vdd)
-tran 20n 30u 0 50n
-meas tran idd31 avg i(vdd) from=25u to=30u
-let idd_ua = -idd31 * 1e6
-echo "idd_ua = $&idd_ua"
+if fscale < 1.5
+  alterparam code = 31
+  alterparam t_enable = 10n
+  reset
+  save i(vdd)
+  tran 20n 30u 0 50n
+  meas tran idd31 avg i(vdd) from=25u to=30u
+  let idd_ua = -idd31 * 1e6
+  echo "idd_ua = $&idd_ua"
+end
 .endc

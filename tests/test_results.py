@@ -67,7 +67,8 @@ SCHEMATIC = CASES / "datasheet_schematic" / "spec" / "values.csv"
 
 def readme_with_markers(tmp_path):
     readme = tmp_path / "README.md"
-    readme.write_text(f"# title\n\n{results.BEGIN}\nold\n{results.END}\n\ntail\n")
+    readme.write_text(f"# title\n\n{results.BEGIN}\nold\n{results.END}\n\n"
+                      f"{results.RANGE_BEGIN}\nold\n{results.RANGE_END}\n\ntail\n")
     return readme
 
 
@@ -96,13 +97,13 @@ def test_readme_with_model_column(tmp_path):
     assert "| model, tt | model, worst |" in text
     assert "- model: the model rows of the extracted run" in text
     assert "are in the datasheet, doc/datasheet.rst." in text
-    assert text.endswith(f"{results.END}\n\ntail\n")
+    assert text.endswith(f"{results.RANGE_END}\n\ntail\n")
 
 
 def test_readme_without_model_option_keeps_its_columns(tmp_path):
     readme = readme_with_markers(tmp_path)
-    status = results.main(["--config", str(DATASHEET_LIMITS), "--run", "schematic", str(SCHEMATIC), "a run",
-                           "--readme", str(readme)])
+    status = results.main(["--config", str(DATASHEET_LIMITS), "--config", str(DATASHEET_CONFIG),
+                           "--run", "schematic", str(SCHEMATIC), "a run", "--readme", str(readme)])
     assert status == 0
     text = readme.read_text()
     assert "| Row | Limit | schematic, tt | schematic, worst |\n" in text
@@ -119,3 +120,32 @@ def test_model_column_needs_its_run_and_rows(tmp_path, arguments):
     status = results.main(arguments + ["--run", "extracted", str(EXTRACTED), "a run", "--readme", str(readme)])
     assert status == 1
     assert readme.read_text() == before
+
+
+def test_range_rows_get_their_own_table(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# title\n\n{results.BEGIN}\nold\n{results.END}\n\n"
+                      f"{results.RANGE_BEGIN}\nold\n{results.RANGE_END}\n\ntail\n")
+    status = results.main(["--config", str(DATASHEET_LIMITS), "--config", str(DATASHEET_CONFIG),
+                           "--run", "extracted", str(EXTRACTED), "extracted run", "--readme", str(readme)])
+    assert status == 0
+    main_table, range_table = readme.read_text().split(results.RANGE_BEGIN)
+    assert "range20_fc_trimmed" not in main_table and "| fc_trimmed |" in main_table
+    assert "| range20_fc_trimmed | 19.4 to 20.6 kHz | 20.1 | 20.3 at ff_hot range=1 |" in range_table
+    assert "| range_pd_current | 200 nA or less | 2.5 | 6.1 at ff_hot range=0.5 |" in range_table
+
+
+def test_readme_without_range_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# title\n\n{results.BEGIN}\nold\n{results.END}\n\ntail\n")
+    before = readme.read_text()
+    status = results.main(["--config", str(DATASHEET_LIMITS), "--config", str(DATASHEET_CONFIG),
+                           "--run", "extracted", str(EXTRACTED), "extracted run", "--readme", str(readme)])
+    assert status == 1
+    assert readme.read_text() == before
+
+
+@pytest.mark.parametrize("where, typical", [("tt", True), ("tt range=1", True), ("tt sample 3", False),
+                                            ("ss_cold range=1", False), ("", False)])
+def test_typical_places(where, typical):
+    assert results.is_typical(where) == typical

@@ -42,3 +42,20 @@ figure = "headroom.m3_high_side_margin_v"
 min = 0.0
 unit = "V"
 about = "M3B's margin at the output peak"
+
+[[spec]]
+name = "range20_fc_trimmed"
+figure = "trim.fc_khz"
+min = 19.4
+max = 20.6
+unit = "kHz"
+at = {range = 1}
+about = "20 kHz range: fc after trim"
+
+[[spec]]
+name = "range_pd_current"
+figure = "pd_current.ipd_na"
+max = 200.0
+unit = "nA"
+at = {range = [0, 0.5, 1]}
+about = "Power-down current at three levels of the range pin"
