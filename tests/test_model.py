@@ -18,10 +18,18 @@ FC_HZ = GM / (2 * math.pi * CU)
 FREQ = np.logspace(2, 5, 121)
 
 
+# a 40 um cap_cmim square: area and edge terms of the kit at cap_typ
+C40 = 1.5e-15 * 40 * 40 + 40e-18 * 4 * 40
+
+
 def ideal_ladder():
     units = model.units_from_netlist((PROJECT / "spice" / "ladder.spice").read_text())
     nodes = model.node_order(units)
     return model.Ladder(nodes, units, {"n1": 2 * CU, "n2": 2 * CU, "out": CU})
+
+
+def case_passives(ladder="model_passives_ladder.spice", cells="model_passives_cells.spice"):
+    return model.ladder_passives((CASES / ladder).read_text(), (CASES / cells).read_text())
 
 
 def test_ladder_topology_from_netlist():
@@ -94,6 +102,110 @@ def test_thesis_law():
         model.thesis_gm(4e-6, 1.2)
 
 
+@pytest.mark.parametrize("text, value", [
+    ("50.92u", 50.92e-6), ("34.64e-6", 34.64e-6), ("2pF", 2e-12), ("1meg", 1e6), ("-3n", -3e-9),
+    ("{side*1u}", 35.64e-6), ("{2*(side+1.5k)}", 3071.28), ("'side/2'", 17.82),
+])
+def test_spice_value(text, value):
+    assert model.spice_value(text, {"side": 35.64}) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["4O-6", "1.2.3", "{other*1u}", "{side*1x}", "{side.real}", "u"])
+def test_spice_value_rejects_garbled(text):
+    with pytest.raises(model.ModelError):
+        model.spice_value(text, {"side": 35.64})
+
+
+def test_passives_in_both_ranges():
+    passives = case_passives()
+    assert passives.nodes == ("n1", "n2", "out")
+    assert passives.section_capacitance() == pytest.approx(2 * C40, rel=1e-12)
+    assert passives.switched == {"n1": ("xsw1a", "xsw1b"), "n2": ("xsw2a", "xsw2b"), "out": ("xsw3",)}
+
+    # the 10 kHz range holds each node's sections, the 20 kHz range the fixed pairs alone
+    assert passives.floating(0) == pytest.approx({"n1": 8 * C40, "n2": 8 * C40, "out": 4 * C40}, rel=1e-12)
+    assert passives.floating(1) == pytest.approx({"n1": 4 * C40, "n2": 4 * C40, "out": 2 * C40}, rel=1e-12)
+    with pytest.raises(model.ModelError):
+        passives.floating(0.5)
+
+
+def test_passives_plates_follow_their_switches():
+    passives = case_passives()
+    assert [(item.plus, item.minus) for item in passives.section] == [("p", "n"), ("n", "p")]
+    assert all(item.width_um == 40 and item.length_um == 40 for item in passives.section)
+
+
+def test_passives_keep_other_loads_for_simulation():
+    loads = case_passives().loads
+    assert loads[0] == ".param side=40"
+    assert "xhold1p n1p enb vss vss sg13_hv_nmos w=0.5u l=1u ng=1 m=1" in loads
+    assert "xc2b n2n n2p cap_cmim w=40u l=40u m=2" in loads
+    assert not any("range_switch" in line or "gm_cell" in line for line in loads)
+
+
+def test_passives_of_project_ladder():
+    # the provisional range_switch: two 50.92 um squares
+    passives = model.ladder_passives((PROJECT / "spice" / "ladder.spice").read_text(),
+                                     (CASES / "model_passives_cells.spice").read_text())
+    assert [len(passives.switched[node]) for node in passives.nodes] == [2, 2, 1]
+    assert [item.name for item in passives.fixed["n2"]] == ["xc2a", "xc2b"]
+    assert passives.fixed["n1"][0].width_um == pytest.approx(35.64)
+
+
+@pytest.mark.parametrize("ladder, cells, message", [
+    ("model_passives_ladder_garbled.spice", "model_passives_cells.spice", "xc1c"),
+    ("model_passives_ladder_unknown_node.spice", "model_passives_cells.spice", "n4"),
+    ("model_passives_ladder.spice", "model_passives_cells_missing.spice", "range_switch not found"),
+])
+def test_passives_reject_bad_netlist(ladder, cells, message):
+    with pytest.raises(model.ModelError, match=message):
+        case_passives(ladder, cells)
+
+
+@pytest.mark.parametrize("changes", [
+    # a plate that no switch reaches, both plates on one pin, a section not switched at all,
+    # an unknown capacitor parameter and a resistor tie
+    [("XMPP p range platep", "XMPP p range platex"), ("XMNP platep rangeb p", "XMNP platex rangeb p")],
+    [("xmpn n range platen", "xmpn p range platen"), ("xmnn n rangeb platen", "xmnn p rangeb platen")],
+    [("XCB platen platep", "XCB n p")],
+    [("XCA platep platen cap_cmim w=40e-6 l=40e-6 m=1", "XCA platep platen cap_cmim w=40e-6 l=40e-6 m=1 q=1")],
+    [("xmtn platen rangeb vcm vdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1", "rtie platen vcm 1k")],
+])
+def test_section_rejects_bad_switch(changes):
+    text = (CASES / "model_passives_cells.spice").read_text()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    with pytest.raises(model.ModelError):
+        model.switched_section(text)
+
+
+@pytest.mark.parametrize("line", [
+    "c1 n1p n1n 1p",
+    "xcg n1p vss cap_cmim w=40u l=40u",
+    "xr n1p n1n rhigh w=1u l=10u",
+    ".include other.spice",
+])
+def test_passives_reject_unknown_line(line):
+    text = (CASES / "model_passives_ladder.spice").read_text().replace(".ends ladder", f"{line}\n.ends ladder")
+    with pytest.raises(model.ModelError):
+        model.ladder_passives(text, (CASES / "model_passives_cells.spice").read_text())
+
+
+def test_known_ladder_in_both_ranges():
+    passives = case_passives()
+    units = model.units_from_netlist((CASES / "model_passives_ladder.spice").read_text())
+    cell = model.Cell(gm=GM, adc=math.inf)
+    fc = {}
+    for range_level in (0, 1):
+        ladder = model.Ladder(passives.nodes, units, passives.floating(range_level))
+        fc[range_level] = model.corner_hz(ladder, cell, FREQ, reference_hz=1e3 * (1 + range_level))
+
+    # Butterworth at Cu = 4 C40 in the 10 kHz range, every node halved in the 20 kHz range
+    assert fc[0] == pytest.approx(GM / (2 * math.pi * 4 * C40), rel=2e-3)
+    assert fc[1] / fc[0] == pytest.approx(2.0, rel=1e-3)
+
+
 def test_unpaired_pins_fail():
     text = ".subckt ladder a b\nx1 inp inn n1p n2n vd2 gm_cell\n.ends\n"
     with pytest.raises(model.ModelError):
@@ -102,8 +214,10 @@ def test_unpaired_pins_fail():
 
 def test_read_block():
     nodes = ("n1", "n2", "out")
-    capacitance, cells, checks = bench_model.read_block((CASES / "model_block_output.txt").read_text(), nodes, [16])
+    capacitance, sections, cells, checks = bench_model.read_block(
+        (CASES / "model_block_output.txt").read_text(), nodes, [16], nodes)
     assert capacitance == {"n1": 2.0e-11, "n2": 2.4e-11, "out": 1.1e-11}
+    assert sections == {"n1": 9.6256e-12, "n2": 9.6256e-12, "out": 4.8128e-12}
     cell = cells[16]
     assert cell.gm == 1.0e-6
     assert cell.adc == pytest.approx(1e5)
@@ -112,19 +226,23 @@ def test_read_block():
     assert checks[16] == (pytest.approx(0.3125), 4.4e-6)
 
 
-@pytest.mark.parametrize("case", ["model_block_garbled_output.txt", "model_block_short_output.txt"])
+@pytest.mark.parametrize("case", ["model_block_garbled_output.txt", "model_block_short_output.txt",
+                                  "model_block_no_section_output.txt"])
 def test_read_block_rejects_bad_log(case):
+    nodes = ("n1", "n2", "out")
     with pytest.raises(SpiceOutputError):
-        bench_model.read_block((CASES / case).read_text(), ("n1", "n2", "out"), [16])
+        bench_model.read_block((CASES / case).read_text(), nodes, [16], nodes)
 
 
 class FakeBench:
     """Stands in for the sign-off bench: returns a stored log for every deck."""
 
-    def __init__(self, log):
+    def __init__(self, log, range_level=0.0):
         self.root = PROJECT
         self.header = Path("header.spice")
-        self.netlist = Path("cells.spice")
+        self.netlist = CASES / "model_passives_cells.spice"
+        self.range_level = range_level
+        self.fscale = 1 + range_level
         self.log = log
 
     def run(self, name, text):
@@ -135,10 +253,31 @@ class FakeBench:
 def test_block_model_from_log():
     blocks = bench_model.BlockModel(FakeBench((CASES / "model_block_output.txt").read_text()))
     assert blocks.cell(16).gm == 1.0e-6
-    assert blocks.ladder.capacitance["out"] == 1.1e-11
+    assert blocks.ladder.capacitance["out"] == pytest.approx(1.1e-11 + 4.8128e-12)
+    assert blocks.ladder.capacitance["n1"] == pytest.approx(2.0e-11 + 9.6256e-12)
 
 
-@pytest.mark.parametrize("case", ["model_block_garbled_output.txt", "model_block_short_output.txt"])
+def test_block_model_in_20khz_range():
+    blocks = bench_model.BlockModel(FakeBench((CASES / "model_block_output.txt").read_text(), 1.0))
+    blocks.cell(16)
+    assert blocks.ladder.capacitance == {"n1": 2.0e-11, "n2": 2.4e-11, "out": 1.1e-11}
+
+
+def test_block_model_needs_range_at_a_rail():
+    with pytest.raises(model.ModelError):
+        bench_model.BlockModel(FakeBench("", 0.5))
+
+
+def test_block_model_fails_on_wrong_section():
+    # sections that simulate at half the netlist's capacitance
+    log = (CASES / "model_block_output.txt").read_text().replace("cs_n2 = 9.6256E-12", "cs_n2 = 4.8128E-12")
+    blocks = bench_model.BlockModel(FakeBench(log))
+    with pytest.raises(BenchError, match="node n2"):
+        blocks.cell(16)
+
+
+@pytest.mark.parametrize("case", ["model_block_garbled_output.txt", "model_block_short_output.txt",
+                                  "model_block_no_section_output.txt"])
 def test_block_model_fails_on_bad_log(case):
     blocks = bench_model.BlockModel(FakeBench((CASES / case).read_text()))
     with pytest.raises(SpiceOutputError):
@@ -147,12 +286,40 @@ def test_block_model_fails_on_bad_log(case):
 
 def test_block_deck_holds_ladder_loads():
     bench = FakeBench("")
-    text = bench_model.block_deck(bench, (PROJECT / "spice" / "ladder.spice").read_text(), 2e-12, [0, 31])
-    assert ".subckt ladder_loads n1p n1n n2p n2n outp outn" in text
-    assert "gm_cell\n.ends ladder_loads" not in text
-    assert "xc1a n1p n1n cap_cmim" in text
-    assert "xwip" not in text
+    passives = model.ladder_passives((PROJECT / "spice" / "ladder.spice").read_text(), bench.netlist.read_text())
+    text = bench_model.block_deck(bench, passives, 2e-12, [0, 31])
+    loads = text[text.index(".subckt ladder_loads"):text.index(".ends ladder_loads")]
+    assert loads.startswith(".subckt ladder_loads n1p n1n n2p n2n outp outn")
+    assert "xc1a n1p n1n cap_cmim" in loads
+    assert "gm_cell" not in loads and "range_switch" not in loads and "xwip" not in loads
     assert "alterparam code = 31" in text
+
+    # one closed section for each range_switch unit, on its own node's sources
+    assert ".subckt range_section p n\nxca p n cap_cmim w=40u l=40u\nxcb n p cap_cmim w=40u l=40u\n" in text
+    assert "xsw2b_closed sn2p sn2n range_section" in text
+    assert text.count("_closed ") == 5
+    assert 'echo "cs_out = $&cs_out"' in text
+
+
+class FakeBlocks:
+    """The case ladder in one range, with Gm rising by 4 % a code."""
+
+    def __init__(self, range_level):
+        passives = case_passives()
+        units = model.units_from_netlist((CASES / "model_passives_ladder.spice").read_text())
+        self.ladder = model.Ladder(passives.nodes, units, passives.floating(range_level))
+
+    def cell(self, code):
+        # code 16 sits at 10 kHz in the 10 kHz range
+        return model.Cell(gm=2 * math.pi * 10e3 * 4 * C40 * 1.04 ** (code - 16), adc=math.inf)
+
+
+def test_trim_on_model_in_both_ranges():
+    assert bench_model.trim_model(FakeBlocks(0), 1.0).code == 16
+    assert bench_model.trim_model(FakeBlocks(1), 2.0).code == 16
+
+    # the 20 kHz range at the 10 kHz range's frequencies bisects down to the lowest codes
+    assert bench_model.trim_model(FakeBlocks(1), 1.0).code <= 1
 
 
 def test_output_load():

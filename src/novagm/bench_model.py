@@ -5,14 +5,14 @@ import csv
 import math
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from . import model
-from .bench import (AC_POINTS_PER_DECADE, AC_START_HZ, AC_STOP_HZ, Bench, BenchError, corner, main_guard,
-                    number, progress)
+from . import model, response
+from .bench import AC_POINTS_PER_DECADE, AC_START_HZ, AC_STOP_HZ, Bench, BenchError, main_guard, number, progress
 from .spiceout import SpiceOutputError, log_values, read_wrdata
-from .trim import LAST_CODE, trim
+from .trim import LAST_CODE, TARGET_HZ as TRIM_TARGET_HZ, trim
 
 LADDER = "spice/ladder.spice"
 BIAS_FIXTURE = "benches/bias_fixture.spice"
@@ -29,9 +29,14 @@ NOISE_STOP_HZ = 100e3
 NOISE_POINTS_PER_DECADE = 20
 SENSE_GAIN = 1e6
 PASSIVE_PORTS = ("vss", "vdd", "en", "enb", "vcm")
+SECTION = "range_section"
+
+# The kit's cap corners move cap_cmim by 10 %, so a switched section that
+# simulates further from its netlist value than this is not the one parsed.
+SECTION_TOLERANCE = 0.12
 
 
-def block_deck(bench, ladder_text, load_f, codes):
+def block_deck(bench, passives, load_f, codes):
     """One gm_cell on bias_core and trim_dac, and the ladder's own node loads, at every code."""
     root = bench.root
     lines = [
@@ -39,7 +44,8 @@ def block_deck(bench, ladder_text, load_f, codes):
         f'.include "{bench.header}"',
         f'.include "{bench.netlist}"',
         f'.include "{root / BIAS_FIXTURE}"',
-        loads_subcircuit(ladder_text),
+        loads_subcircuit(passives),
+        section_subcircuit(passives),
         "",
         "* two cells on one bias: one driven at its inputs, one at its outputs, each",
         "* around a buffered vcm, so that the open CM loops leave vcm alone",
@@ -55,9 +61,8 @@ def block_deck(bench, ladder_text, load_f, codes):
         "",
         "* ladder node loads, each node driven differentially on its own",
     ]
-    nodes = []
-    for node in ladder_nodes(ladder_text):
-        nodes.append(node)
+    nodes = passives.nodes
+    for node in nodes:
         lines += [
             f"vl{node}p l{node}p vcmo dc 0 ac 0.5",
             f"vl{node}n l{node}n vcmo dc 0 ac -0.5",
@@ -67,6 +72,17 @@ def block_deck(bench, ladder_text, load_f, codes):
         f"cloadn l{OUTPUT}n 0 {load_f:g}",
         "xloads " + " ".join(f"l{node}{side}" for node in nodes for side in "pn") + " "
         + " ".join(PASSIVE_PORTS) + " ladder_loads",
+        "",
+        "* switched sections with ideal switches, each node's own on its own sources",
+    ]
+    switched_nodes = switched(passives)
+    for node in switched_nodes:
+        lines += [
+            f"vs{node}p s{node}p vcmo dc 0 ac 0.5",
+            f"vs{node}n s{node}n vcmo dc 0 ac -0.5",
+        ]
+        lines += [f"{unit}_closed s{node}p s{node}n {SECTION}" for unit in passives.switched[node]]
+    lines += [
         "",
         ".control",
         "option noinit",
@@ -93,6 +109,9 @@ def block_deck(bench, ladder_text, load_f, codes):
             lines += [line for node in nodes for line in (
                 f"let c_{node} = -imag(i(vl{node}p)[{LAST}]) / (2 * pi * {POLE_HZ:g})",
                 f'echo "c_{node} = $&c_{node}"')]
+            lines += [line for node in switched_nodes for line in (
+                f"let cs_{node} = -imag(i(vs{node}p)[{LAST}]) / (2 * pi * {POLE_HZ:g})",
+                f'echo "cs_{node} = $&cs_{node}"')]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -155,25 +174,24 @@ def ac_deck(bench, codes):
 OUTPUT = "out"
 
 
-def ladder_nodes(ladder_text):
-    units = model.units_from_netlist(ladder_text)
-    return model.node_order(units)
+def switched(passives):
+    return [node for node in passives.nodes if passives.switched[node]]
 
 
-def loads_subcircuit(ladder_text):
-    """The ladder without its gm_cells, with its nodes brought out."""
-    nodes = ladder_nodes(ladder_text)
-    lines = []
-    for line in model.subcircuit(ladder_text, model.LADDER_SUBCKT):
-        tokens = line.split()
-        if tokens[0][0].lower() == "x" and tokens[-1] == model.CELL_SUBCKT:
-            continue
-        lines.append(line)
-    ports = [f"{node}{side}" for node in nodes for side in "pn"] + list(PASSIVE_PORTS)
+def loads_subcircuit(passives):
+    """The ladder without its gm_cells and range_switch units, with its nodes brought out."""
+    ports = [f"{node}{side}" for node in passives.nodes for side in "pn"] + list(PASSIVE_PORTS)
     # the input pins' loads sit on the driving source, which the model takes as ideal
-    lines = [line for line in lines if line.startswith(".") or not {"inp", "inn"} & set(line.split()[1:])]
+    lines = [line for line in passives.loads
+             if line.startswith(".") or not {"inp", "inn"} & set(line.lower().split()[1:])]
     body = "\n".join(lines)
     return f".subckt ladder_loads {' '.join(ports)}\n{body}\n.ends ladder_loads"
+
+
+def section_subcircuit(passives):
+    """One range_switch's capacitors with its plates on p and n."""
+    body = "\n".join(capacitor.line() for capacitor in passives.section)
+    return f".subckt {SECTION} p n\n{body}\n.ends {SECTION}"
 
 
 def output_load(fixture_text):
@@ -188,16 +206,17 @@ def output_load(fixture_text):
         raise BenchError(f"{FIXTURE}: cload = {value} is not a capacitance") from None
 
 
-def read_block(log, nodes, codes=CODES):
-    """Node capacitances and each code's cell from the block deck's log."""
-    names = [f"c_{node}" for node in nodes]
+def read_block(log, nodes, codes=CODES, switched_nodes=()):
+    """Fixed and switched node capacitances and each code's cell from the block deck's log."""
+    names = [f"c_{node}" for node in nodes] + [f"cs_{node}" for node in switched_nodes]
     for code in codes:
         names += [f"{name}_code{code}" for name in CELL_VALUES]
     values = log_values(log, names, source="block deck log")
     capacitance = {node: values[f"c_{node}"] for node in nodes}
-    for node, value in capacitance.items():
-        if not value > 0:
-            raise BenchError(f"node {node} reads {value:g} F")
+    sections = {node: values[f"cs_{node}"] if node in switched_nodes else 0.0 for node in nodes}
+    for node in nodes:
+        if not capacitance[node] > 0 or (node in switched_nodes and not sections[node] > 0):
+            raise BenchError(f"node {node} reads {capacitance[node]:g} F fixed and {sections[node]:g} F switched")
     cells, checks = {}, {}
     for code in codes:
         get = lambda name: values[f"{name}_code{code}"]
@@ -210,7 +229,7 @@ def read_block(log, nodes, codes=CODES):
         pole_hz = POLE_HZ / math.tan(-phase) if phase < 0 else math.inf
         cells[code] = model.Cell(gm=gm, adc=gm / gout, pole_hz=pole_hz, cin=get("cin"), cout=get("cout"))
         checks[code] = (get("id0") / get("id2sat"), get("gm2sat"))
-    return capacitance, cells, checks
+    return capacitance, sections, cells, checks
 
 
 def read_cell_noise(path):
@@ -233,10 +252,12 @@ class BlockModel:
 
     def __init__(self, bench):
         self.bench = bench
+        self.switched_on = model.range_on(bench.range_level)
         self.ladder_text = (bench.root / LADDER).read_text()
+        self.passives = model.ladder_passives(self.ladder_text, Path(bench.netlist).read_text())
         self.load_f = output_load((bench.root / FIXTURE).read_text())
         self.units = model.units_from_netlist(self.ladder_text)
-        self.nodes = model.node_order(self.units)
+        self.nodes = self.passives.nodes
         self.ladder = None
         self.cells = {}
         self.checks = {}
@@ -247,14 +268,20 @@ class BlockModel:
         if not codes:
             return
         name = "model_block_code" + "_".join(str(code) for code in codes)
-        log = self.bench.run(name, block_deck(self.bench, self.ladder_text, self.load_f, codes))
-        capacitance, cells, checks = read_block(log, self.nodes, codes)
+        log = self.bench.run(name, block_deck(self.bench, self.passives, self.load_f, codes))
+        fixed, sections, cells, checks = read_block(log, self.nodes, codes, switched(self.passives))
         if self.ladder is None:
+            check_sections(self.passives, sections)
+            capacitance = {node: fixed[node] + self.switched_on * sections[node] for node in self.nodes}
             self.ladder = model.Ladder(self.nodes, self.units, capacitance)
             outputs, inputs = model.unit_counts(self.ladder)
+            state = "connected" if self.switched_on else "open"
             for node in self.nodes:
-                progress(f"node {node}: {capacitance[node] * 1e12:.3f} pF of floating, hold, wire and load "
-                         f"capacitors, {outputs[node]} unit outputs, {inputs[node]} unit inputs")
+                count = len(self.passives.switched[node])
+                progress(f"node {node}: {capacitance[node] * 1e12:.3f} pF, from {fixed[node] * 1e12:.3f} pF of fixed "
+                         f"floating, hold, wire and load capacitors and {count} switched "
+                         f"section{'' if count == 1 else 's'} of {sections[node] * 1e12:.3f} pF in all, {state}, "
+                         f"with {outputs[node]} unit outputs and {inputs[node]} unit inputs")
         self.cells.update(cells)
         self.checks.update(checks)
         for code in codes:
@@ -267,18 +294,35 @@ class BlockModel:
         return self.cells[code]
 
 
-def model_fc(ladder, cell, code):
+def check_sections(passives, sections):
+    """Each node's simulated switched capacitance against its units' cap_cmim in the netlist."""
+    unit_f = passives.section_capacitance()
+    for node in switched(passives):
+        expected = len(passives.switched[node]) * unit_f
+        if abs(sections[node] / expected - 1) > SECTION_TOLERANCE:
+            raise BenchError(f"node {node}: switched sections simulate at {sections[node] * 1e12:.3f} pF, "
+                             f"the netlist gives {expected * 1e12:.3f} pF")
+
+
+def model_fc(ladder, cell, code, reference_hz=response.REFERENCE_HZ):
     freq = np.logspace(math.log10(AC_START_HZ), math.log10(AC_STOP_HZ),
                        AC_POINTS_PER_DECADE * round(math.log10(AC_STOP_HZ / AC_START_HZ)) + 1)
     try:
-        return model.corner_hz(ladder, cell, freq)
+        return model.corner_hz(ladder, cell, freq, reference_hz)
     except ValueError as error:
         raise BenchError(f"model at code {code}: {error}") from None
 
 
-def report_codes(blocks, codes, path):
+def transistor_fc(name, freq, gain, reference_hz):
+    try:
+        return response.corner_hz(freq, gain, reference_hz=reference_hz)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def report_codes(blocks, codes, path, reference_hz=response.REFERENCE_HZ):
     """The model's fc at each code, with the thesis law beside the simulated Gm."""
-    fc = {code: model_fc(blocks.ladder, blocks.cells[code], code) for code in codes}
+    fc = {code: model_fc(blocks.ladder, blocks.cells[code], code, reference_hz) for code in codes}
     rows = []
     for code in codes:
         cell = blocks.cells[code]
@@ -344,14 +388,19 @@ def read_cells(folder, ladder_text):
     return model.Ladder(nodes, units, capacitance), cells
 
 
+def where(bench):
+    return (f"corner {bench.corner or 'unnamed'}, range {bench.range_level:g} "
+            f"({bench.fscale * TRIM_TARGET_HZ / 1e3:g} kHz), decks in {bench.workdir}")
+
+
 def run_codes(every_code):
     bench = Bench("model_codes")
-    progress(f"model_codes bench, corner {bench.corner or 'unnamed'}, decks in {bench.workdir}")
+    progress(f"model_codes bench, {where(bench)}")
     bench.check_sources()
     blocks = BlockModel(bench)
     codes = list(CODES if every_code else CHECK_CODES)
     blocks.simulate(codes)
-    fc = report_codes(blocks, codes, bench.workdir / "model_codes.csv")
+    fc = report_codes(blocks, codes, bench.workdir / "model_codes.csv", response.REFERENCE_HZ * bench.fscale)
     write_cells(blocks, bench.workdir)
     if every_code:
         steps = [(fc[code] / fc[code - 1] - 1) * 100 for code in codes[1:]]
@@ -359,35 +408,43 @@ def run_codes(every_code):
     return 0
 
 
-def run_check():
-    bench = Bench("model")
-    progress(f"model bench, corner {bench.corner or 'unnamed'}, decks in {bench.workdir}")
-    bench.check_sources()
-    blocks = BlockModel(bench)
-    blocks.simulate(CHECK_CODES)
-
-    # trim on the model, simulating each code that the procedure asks for
+def trim_model(blocks, fscale):
+    """The trim procedure on the model at the range's frequencies, simulating each code that it asks for."""
     def level(code, freq_hz):
+        freq_hz *= fscale
         value = model.gain_db(blocks.ladder, blocks.cell(code), freq_hz)
         progress(f"model level: code {code}, {freq_hz:g} Hz, {value:.4f} dB")
         return value
 
-    result = trim(level)
+    return trim(level)
+
+
+def run_check():
+    bench = Bench("model")
+    progress(f"model bench, {where(bench)}")
+    bench.check_sources()
+    blocks = BlockModel(bench)
+    blocks.simulate(CHECK_CODES)
+    reference_hz = response.REFERENCE_HZ * bench.fscale
+    noise_high_hz = model.NOISE_HIGH_HZ * bench.fscale
+
+    # trim on the model at the range's frequencies
+    result = trim_model(blocks, bench.fscale)
     picked = result.code
     cell = blocks.cell(picked)
     codes = list(dict.fromkeys(CHECK_CODES + (picked,)))
-    fc = report_codes(blocks, sorted(blocks.cells), bench.workdir / "model_codes.csv")
+    fc = report_codes(blocks, sorted(blocks.cells), bench.workdir / "model_codes.csv", reference_hz)
     write_cells(blocks, bench.workdir)
     progress(f"trim on the model: code {picked}, model fc {fc[picked] / 1e3:.4f} kHz")
 
     # cell noise at the picked code, then the filter's
     bench.run("model_noise", noise_deck(bench, picked))
     freq, density = read_cell_noise(bench.workdir / "model_noise_cell.dat")
-    white, flicker = model.fit_noise(freq, density)
-    band = (freq >= model.NOISE_LOW_HZ) & (freq <= model.NOISE_HIGH_HZ)
+    white, flicker = model.fit_noise(freq, density, model.NOISE_LOW_HZ, noise_high_hz)
+    band = (freq >= model.NOISE_LOW_HZ) & (freq <= noise_high_hz)
     fit_error = np.max(np.abs((white + flicker / freq[band]) / density[band] - 1)) * 100
     cell.noise_white, cell.noise_flicker = white, flicker
-    noise_v = model.integrated_noise(blocks.ladder, cell)
+    noise_v = model.integrated_noise(blocks.ladder, cell, model.NOISE_LOW_HZ, noise_high_hz)
     progress(f"cell noise at code {picked}: white {math.sqrt(white) * 1e9:.1f} nV/rtHz, "
              f"flicker corner {flicker / white:.0f} Hz, fit within {fit_error:.1f} %")
     spectrum = np.logspace(math.log10(NOISE_START_HZ), math.log10(NOISE_STOP_HZ),
@@ -402,7 +459,7 @@ def run_check():
     for code in codes:
         name = f"model_ac_code{code}"
         freq_ac, gain = bench.read_ac(name)
-        fc_transistor[code] = corner(name, freq_ac, gain)
+        fc_transistor[code] = transistor_fc(name, freq_ac, gain, reference_hz)
     errors = {code: (fc[code] / fc_transistor[code] - 1) * 100 for code in codes}
     rows = []
     for code in codes:
@@ -421,12 +478,20 @@ def run_check():
     print(f"code = {picked}")
     print(f"fc_trimmed_khz = {number(fc[picked] / 1e3)}")
     print(f"fc_transistor_trimmed_khz = {number(fc_transistor[picked] / 1e3)}")
-    print(f"gain_1k_db = {number(model.gain_db(blocks.ladder, cell, 1e3))}")
+    print(f"gain_{reference_hz / 1e3:g}k_db = {number(model.gain_db(blocks.ladder, cell, reference_hz))}")
     print(f"vn_uv = {number(noise_v * 1e6)}")
     print(f"noise_white_nv_rthz = {number(math.sqrt(white) * 1e9)}")
     print(f"noise_corner_hz = {number(flicker / white)}")
     print(f"noise_fit_error_pct = {number(fit_error)}")
     return 0
+
+
+def model_errors(function):
+    """Run a bench with the netlist reader's failures as bench failures."""
+    try:
+        return function()
+    except model.ModelError as error:
+        raise BenchError(str(error)) from None
 
 
 def main(argv=None):
@@ -438,8 +503,8 @@ def main(argv=None):
     parser.add_argument("--every-code", action="store_true", help="codes: all 32 codes, for the curves")
     arguments = parser.parse_args(argv)
     if arguments.mode == "check":
-        return main_guard(run_check)
-    return main_guard(lambda: run_codes(arguments.every_code))
+        return main_guard(lambda: model_errors(run_check))
+    return main_guard(lambda: model_errors(lambda: run_codes(arguments.every_code)))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Ladder model from block simulations"""
 
+import ast
 import math
+import operator
 import re
 from dataclasses import dataclass
 
@@ -12,8 +14,23 @@ from . import response
 LADDER_SUBCKT = "ladder"
 CELL_SUBCKT = "gm_cell"
 CELL_PINS = 4
+SWITCH_SUBCKT = "range_switch"
+CAPACITOR = "cap_cmim"
+TRANSISTORS = ("sg13_hv_nmos", "sg13_hv_pmos")
+WIRE_LOAD = "cparasitic"
 NOISE_LOW_HZ = 100.0
 NOISE_HIGH_HZ = 10e3
+
+# cmim_core of the kit at cap_typ: area and edge terms
+CMIM_AREA_F_PER_UM2 = 1.5e-15
+CMIM_EDGE_F_PER_UM = 40e-18
+
+# a unit may follow the scale (2pF, 50um), other letters void the number
+NUMBER_TEXT = r"((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?(?:f|m|hz|ohm|v|a|s)?"
+NUMBER = re.compile(r"(?<![\w.])" + NUMBER_TEXT + r"(?![\w.])")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos}
 
 
 class ModelError(Exception):
@@ -67,6 +84,103 @@ class Ladder:
     capacitance: dict
     input_node: str = "in"
     output_node: str = "out"
+
+
+@dataclass
+class Capacitor:
+    """One cap_cmim between two nets, its sides in um."""
+
+    name: str
+    plus: str
+    minus: str
+    width_um: float
+    length_um: float
+    multiplier: int = 1
+
+    def capacitance(self):
+        area = self.width_um * self.length_um
+        edge = 2 * (self.width_um + self.length_um)
+        return self.multiplier * (CMIM_AREA_F_PER_UM2 * area + CMIM_EDGE_F_PER_UM * edge)
+
+    def line(self):
+        return (f"{self.name} {self.plus} {self.minus} {CAPACITOR} w={self.width_um:.9g}u l={self.length_um:.9g}u"
+                + (f" m={self.multiplier}" if self.multiplier != 1 else ""))
+
+
+@dataclass
+class Passives:
+    """The ladder's floating capacitors by node, fixed and switched, and the loads left to simulation.
+
+    The switches are taken as ideal. While range is low a unit's section sits
+    on its node, and while range is high the unit adds nothing. By hand at tt,
+    a real unit's open switches put 3.3 fF across a node (0.1 % of node 3 in
+    the 20 kHz range) and its closed ones 22 fF beside its 7.8 pF section.
+    """
+
+    nodes: tuple
+    fixed: dict
+    switched: dict
+    section: tuple
+    loads: tuple
+
+    def section_capacitance(self):
+        return sum(capacitor.capacitance() for capacitor in self.section)
+
+    def floating(self, range_level):
+        """Floating capacitance on each node in F at range 0 or 1, kit values at cap_typ."""
+        switched_on = range_on(range_level)
+        return {node: sum(capacitor.capacitance() for capacitor in self.fixed[node])
+                + switched_on * len(self.switched[node]) * self.section_capacitance()
+                for node in self.nodes}
+
+
+def range_on(range_level):
+    """1 where the switched sections are connected (range low), 0 where they are open."""
+    if range_level not in (0, 1):
+        raise ModelError(f"range must be 0 or 1 for the model, got {range_level:g}")
+    return 1 - int(range_level)
+
+
+def spice_value(text, params=None):
+    """A SPICE number with its scale suffix, or a {} expression of numbers and parameters."""
+    params = params or {}
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    elif text.startswith("'") and text.endswith("'"):
+        text = text[1:-1]
+    else:
+        return spice_number(text)
+
+    # write each scaled number out, since 1u is not Python
+    plain = NUMBER.sub(lambda match: repr(spice_number(match.group(0))), text.lower())
+    try:
+        tree = ast.parse(plain, mode="eval")
+    except SyntaxError:
+        raise ModelError(f"expression {text!r} does not parse") from None
+    return _evaluate(tree.body, {name.lower(): value for name, value in params.items()}, text)
+
+
+def spice_number(text):
+    match = re.fullmatch(r"[-+]?" + NUMBER_TEXT, text.lower())
+    if not match:
+        raise ModelError(f"{text!r} is not a number")
+    sign = -1.0 if text.startswith("-") else 1.0
+    return sign * float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def _evaluate(node, params, text):
+    if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+        return float(node.value)
+    if isinstance(node, ast.Name):
+        if node.id in params:
+            return params[node.id]
+        raise ModelError(f"unknown parameter {node.id!r} in {text!r}")
+    if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+        return OPERATORS[type(node.op)](_evaluate(node.left, params, text), _evaluate(node.right, params, text))
+    if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+        return OPERATORS[type(node.op)](_evaluate(node.operand, params, text))
+    raise ModelError(f"expression {text!r} holds more than numbers, parameters and + - * /")
 
 
 def thesis_gm(gm2sat, x):
@@ -123,6 +237,166 @@ def units_from_netlist(text):
     if not units:
         raise ModelError(f"no {CELL_SUBCKT} in .subckt {LADDER_SUBCKT}")
     return tuple(units)
+
+
+def subcircuit_pins(text, name):
+    """Pin names of one .subckt, from its first line."""
+    for raw in text.splitlines():
+        tokens = raw.split()
+        if len(tokens) > 1 and tokens[0].lower() == ".subckt" and tokens[1].lower() == name:
+            pins = [token.lower() for token in tokens[2:] if "=" not in token]
+            if not pins:
+                raise ModelError(f".subckt {name} has no pins")
+            return tuple(pins)
+    raise ModelError(f".subckt {name} not found")
+
+
+def instance(line):
+    """Name, nets, model and parameters of one instance line, names in lower case."""
+    tokens = line.lower().replace(" = ", "=").split()
+    positional = [token for token in tokens if "=" not in token]
+    if len(positional) < 3 or any("=" in token for token in tokens[:len(positional)]):
+        raise ModelError(f"line not understood: {line}")
+    params = {}
+    for token in tokens[len(positional):]:
+        key, _, value = token.partition("=")
+        if not key or not value:
+            raise ModelError(f"parameter {token!r} not understood: {line}")
+        params[key] = value
+    return positional[0], positional[1:-1], positional[-1], params
+
+
+def line_params(lines):
+    """Values of the .param lines among a subcircuit's lines."""
+    values = {}
+    for line in lines:
+        tokens = line.lower().replace(" = ", "=").split()
+        if tokens[0] != ".param":
+            continue
+        for token in tokens[1:]:
+            key, _, value = token.partition("=")
+            if not key or not value:
+                raise ModelError(f"parameter {token!r} not understood: {line}")
+            values[key] = spice_value(value, values)
+    return values
+
+
+def capacitor(line, params):
+    """The cap_cmim of one instance line, with w and l evaluated."""
+    name, nets, _, values = instance(line)
+    if len(nets) != 2:
+        raise ModelError(f"{name}: {CAPACITOR} has {len(nets)} nets: {line}")
+    unknown = set(values) - {"w", "l", "m"}
+    if unknown or not {"w", "l"} <= set(values):
+        raise ModelError(f"{name}: {CAPACITOR} needs w and l and takes m only: {line}")
+    try:
+        width, length = (spice_value(values[key], params) * 1e6 for key in ("w", "l"))
+        multiplier = spice_value(values.get("m", "1"), params)
+    except ModelError as error:
+        raise ModelError(f"{name}: {error}: {line}") from None
+    if not (width > 0 and length > 0) or multiplier < 1 or multiplier != int(multiplier):
+        raise ModelError(f"{name}: w {width:g} um, l {length:g} um, m {multiplier:g}: {line}")
+    return Capacitor(name, nets[0], nets[1], width, length, int(multiplier))
+
+
+def switched_section(cells_text):
+    """The range_switch's capacitors with their inner plates on p and n, as if its switches were closed.
+
+    Each plate must reach exactly one of p and n through a transistor channel.
+    """
+    pins = subcircuit_pins(cells_text, SWITCH_SUBCKT)
+    if len(pins) < 2:
+        raise ModelError(f"{SWITCH_SUBCKT} has fewer than two pins")
+    outer = pins[:2]
+    lines = subcircuit(cells_text, SWITCH_SUBCKT)
+    params = line_params(lines)
+
+    # sort the lines into capacitors and transistors
+    capacitors, channels = [], []
+    for line in lines:
+        if line.lower().startswith(".param"):
+            continue
+        name, nets, device, _ = instance(line)
+        if not name.startswith("x"):
+            raise ModelError(f"{SWITCH_SUBCKT}: line not understood: {line}")
+        if device == CAPACITOR:
+            capacitors.append(capacitor(line, params))
+        elif device in TRANSISTORS and len(nets) == 4:
+            channels.append((nets[0], nets[2]))
+        else:
+            raise ModelError(f"{SWITCH_SUBCKT}: {name} is neither {CAPACITOR} nor a transistor: {line}")
+    if not capacitors:
+        raise ModelError(f"{SWITCH_SUBCKT}: no {CAPACITOR}")
+
+    # every capacitor between the same two plates, neither of them a pin
+    plates = {capacitors[0].plus, capacitors[0].minus}
+    for item in capacitors:
+        if {item.plus, item.minus} != plates or plates & set(pins) or len(plates) != 2:
+            raise ModelError(f"{SWITCH_SUBCKT}: {item.name} is on {item.plus} {item.minus}, "
+                             f"not between two inner plates shared by every capacitor")
+
+    # the pin that each plate is switched to
+    reached = {}
+    for plate in plates:
+        ends = {other for a, b in channels for this, other in ((a, b), (b, a)) if this == plate} & set(outer)
+        if len(ends) != 1:
+            raise ModelError(f"{SWITCH_SUBCKT}: plate {plate} is switched to {sorted(ends) or 'no pin'}, "
+                             f"expected one of {outer[0]} and {outer[1]}")
+        reached[plate] = ends.pop()
+    if len(set(reached.values())) != 2:
+        raise ModelError(f"{SWITCH_SUBCKT}: both plates are switched to {reached[next(iter(plates))]}")
+    side = {outer[0]: "p", outer[1]: "n"}
+    return tuple(Capacitor(item.name, side[reached[item.plus]], side[reached[item.minus]],
+                           item.width_um, item.length_um, item.multiplier) for item in capacitors)
+
+
+def node_of(nets, nodes, name):
+    """The ladder node whose two sides two nets are, in either order."""
+    (first, first_sign), (second, second_sign) = (differential_net(net) for net in nets)
+    if first != second or first_sign != -second_sign:
+        raise ModelError(f"{name}: {nets[0]} {nets[1]} are not the two sides of one node")
+    if first not in nodes:
+        raise ModelError(f"{name}: node {first} is not one of the ladder's nodes {', '.join(nodes)}")
+    return first
+
+
+def ladder_passives(ladder_text, cells_text):
+    """The ladder's floating capacitors by node and its other loads, from the ladder and the leaf cells."""
+    units = units_from_netlist(ladder_text)
+    nodes = node_order(units)
+    lines = subcircuit(ladder_text, LADDER_SUBCKT)
+    params = line_params(lines)
+    section = switched_section(cells_text)
+    switch_pins = subcircuit_pins(cells_text, SWITCH_SUBCKT)
+
+    fixed = {node: [] for node in nodes}
+    switched = {node: [] for node in nodes}
+    loads = []
+    for line in lines:
+        if line.lower().startswith(".param"):
+            loads.append(line)
+            continue
+        if line.startswith("."):
+            raise ModelError(f"{LADDER_SUBCKT}: line not understood: {line}")
+        name, nets, device, _ = instance(line)
+        if not name.startswith("x"):
+            raise ModelError(f"{LADDER_SUBCKT}: line not understood: {line}")
+        if device == CELL_SUBCKT:
+            continue
+        if device == CAPACITOR:
+            item = capacitor(line, params)
+            fixed[node_of(nets, nodes, name)].append(item)
+            loads.append(line)
+        elif device == SWITCH_SUBCKT:
+            if len(nets) != len(switch_pins):
+                raise ModelError(f"{name}: {len(nets)} nets on {SWITCH_SUBCKT}'s {len(switch_pins)} pins")
+            switched[node_of(nets[:2], nodes, name)].append(name)
+        elif device in TRANSISTORS or device == WIRE_LOAD:
+            loads.append(line)
+        else:
+            raise ModelError(f"{LADDER_SUBCKT}: {name} is a {device}, which the model does not know")
+    return Passives(nodes, {node: tuple(items) for node, items in fixed.items()},
+                    {node: tuple(names) for node, names in switched.items()}, section, tuple(loads))
 
 
 def node_order(units, input_node="in", output_node="out"):
@@ -248,8 +522,8 @@ def fit_noise(freq, density, low_hz=NOISE_LOW_HZ, high_hz=NOISE_HIGH_HZ):
     return float(white), float(flicker)
 
 
-def corner_hz(ladder, cell, freq):
-    return response.corner_hz(freq, response_at(ladder, cell, freq))
+def corner_hz(ladder, cell, freq, reference_hz=response.REFERENCE_HZ):
+    return response.corner_hz(freq, response_at(ladder, cell, freq), reference_hz=reference_hz)
 
 
 def gain_db(ladder, cell, at_hz):

@@ -22,9 +22,15 @@ These inputs were written for the project's own tests.
 | pex_chain_netlist_garbled.spice | pex_chain_netlist.spice with the value of C2 broken by the letter l |
 | pex_chain_devices_garbled.txt | pex_chain_devices.txt with one end of the first stripe left out |
 | pex_schematic.spice, pex_schematic_more.spice | hand-written .subckt lines with the pins in another order, and with one pin more |
-| model_block_output.txt | hand-written text in the form of the model bench's block deck, code 16 only, with round values (Gm 1 uS, output conductance 10 pS, 5.7 degrees at 100 kHz) |
+| model_block_output.txt | hand-written text in the form of the model bench's block deck, code 16 only, with round values (Gm 1 uS, output conductance 10 pS, 5.7 degrees at 100 kHz) and switched sections of two and one units of model_passives_cells.spice (9.6256 and 4.8128 pF) |
 | model_block_garbled_output.txt | model_block_output.txt with one digit of line 11 replaced by the letter l |
 | model_block_short_output.txt | model_block_output.txt without its cout_code16 line |
+| model_block_no_section_output.txt | model_block_output.txt without its cs_out line |
+| model_passives_ladder.spice | hand-written ladder with the project's ten units, pairs of 40 um cap_cmim squares (four on node 1, four on node 2 as two with m=2, two on node 3) and five range_switch units (two, two and one), so that every node halves in the 20 kHz range |
+| model_passives_cells.spice | hand-written leaf cells: an empty gm_cell and a range_switch of two 40 um squares behind transmission gates |
+| model_passives_ladder_garbled.spice | model_passives_ladder.spice with the w of XC1C broken by the letter O |
+| model_passives_ladder_unknown_node.spice | model_passives_ladder.spice with xsw2b moved to a node n4 that no unit drives |
+| model_passives_cells_missing.spice | model_passives_cells.spice without range_switch |
 | novagm_place.sch | hand-written sheet that places the novagm symbol with wires to labelled pins |
 | novagm_place_garbled.sym | hand-written symbol with a pin without direction (b) and one with dir=input (c) |
 | datasheet_limits.toml, datasheet_config.toml | hand-written configuration with three corners and the model rows |
