@@ -32,7 +32,7 @@ xc2b n2n n2p cap_cmim w={side2*1u} l={side2*1u}
 xc3a outp outn cap_cmim w={side3*1u} l={side3*1u}
 xc3b outn outp cap_cmim w={side3*1u} l={side3*1u}
 
-* switched sections, half of each node's capacitance, in 7.9 pF range_switch units
+* switched sections, half of each node's capacitance, in 7.8 pF range_switch units
 * connected while range is low
 xsw1a n1p n1n range vcm en vdd vss range_switch
 xsw1b n1p n1n range vcm en vdd vss range_switch
