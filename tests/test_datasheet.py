@@ -227,3 +227,27 @@ def test_grid_table_spans():
 def test_free_text_is_escaped():
     assert datasheet.escape("M3B's |vds| less its vdsat") == "M3B's \\|vds\\| less its vdsat"
     assert datasheet.escape("a *b* `c` d_ fc_trimmed") == "a \\*b\\* \\`c\\` d\\_ fc_trimmed"
+
+
+def test_range_rows_in_their_own_table(doc, kit):
+    status, out = generate(doc, kit)
+    assert status == 0
+    text = out.read_text()
+    main_part, range_part = text.split("The 20 kHz range\n----------------", 1)[1].split("Performance\n-----------", 1)
+    assert table_line(main_part, "range20_fc_trimmed")[3:9] == ["19.8", "20.1", "20.3", "19.8", "20.1", "20.3"]
+    assert table_line(main_part, "range_pd_current")[4] == "2.5"
+    assert "| range20_fc_trimmed " not in range_part
+    assert "with range = 0, 0.5, 1" in " ".join(main_part.split())
+
+
+@pytest.mark.parametrize("where, corner", [("tt", "tt"), ("tt range=1", "tt"), ("ss_cold sample 3", "ss_cold"),
+                                           ("tt range=one", None), ("", None)])
+def test_corner_of_a_place(where, corner):
+    assert datasheet.corner_of(where) == corner
+
+
+def test_unknown_setting_fails(doc, kit, tmp_path):
+    extracted = copy_run(tmp_path, EXTRACTED, "garbled")
+    extracted.write_text(extracted.read_text() + "range20_fc_trimmed,tt range:1,20.0,kHz,extracted\n")
+    status, _ = generate(doc, kit, extracted=extracted)
+    assert status == 1

@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .results import MODEL_ROWS, ResultsError, has_limit, read_values
+from .results import MODEL_ROWS, ResultsError, has_limit, is_range_row, read_values
 from .worst import margin, worst
 
 KIT = "ihp-sg13g2"
@@ -22,6 +22,7 @@ FULL_SCALE_RMS_V = 0.354
 PUBLISHED_FOM_J = (2e-13, 4e-13)
 TYPICAL = "tt"
 SAMPLE = re.compile(r"(\S+) sample (\d+)")
+SETTING = re.compile(r"\w+=[-+0-9.eE]+")
 
 # files that name an installed kit's version or commit, most specific first
 VERSION_FILES = (".config/nodeinfo.json", "VERSION", "version", ".version", "COMMIT", "commit", "SOURCES")
@@ -135,13 +136,27 @@ def read_run(view, values_path, stamp, corners, names):
     for row, where, value, unit, netlist in values:
         if row not in names:
             raise DatasheetError(f"{values_path}: row {row} is not in the configuration")
-        sample = SAMPLE.fullmatch(where)
-        corner = sample.group(1) if sample else where
+        corner = corner_of(where)
         if corner not in corners:
             raise DatasheetError(f"{values_path}: row {row} at unknown place {where!r}")
 
     verdict, items = read_report(values_path.parent.parent / "report.json")
     return Run(view, values, stamp, verdict, items)
+
+
+def corner_of(where):
+    """Corner of a place: CORNER, CORNER sample N, or CORNER with settings such as range=1."""
+    sample = SAMPLE.fullmatch(where)
+    if sample:
+        return sample.group(1)
+    words = where.split()
+    if not words or not all(SETTING.fullmatch(word) for word in words[1:]):
+        return None
+    return words[0]
+
+
+def is_typical(where):
+    return corner_of(where) == TYPICAL and not SAMPLE.fullmatch(where)
 
 
 def short_reason(text):
@@ -159,7 +174,7 @@ def reported(reason):
 # Figures
 
 def pick_typical(found, low, high):
-    at_typical = [(value, where) for value, where in found if where == TYPICAL]
+    at_typical = [(value, where) for value, where in found if is_typical(where)]
     if not at_typical:
         return None
     if low is None and high is None:
@@ -418,6 +433,15 @@ def where_judged(spec, corners):
     return f"At {', '.join(names)} only"
 
 
+def settings_text(at):
+    """Words for a row's pin settings, such as {"range": 1}."""
+    parts = []
+    for name, value in at.items():
+        values = value if isinstance(value, list) else [value]
+        parts.append(f"{name} = " + ", ".join(f"{item:g}" for item in values))
+    return "with " + " and ".join(parts)
+
+
 def definitions_table(specs, rows, corners):
     body = []
     for spec in rows:
@@ -426,6 +450,8 @@ def definitions_table(specs, rows, corners):
         if source:
             about += f". The model figure is the row {source}"
         judged = where_judged(spec, corners)
+        if spec.get("at"):
+            judged += ", " + settings_text(spec["at"])
         if spec.get("reason"):
             judged += f", because {spec['reason']}"
         body.append([spec["name"], escape(about.rstrip(".") + "."), escape(judged + ".")])
@@ -526,8 +552,9 @@ novagm is a fully differential third-order Butterworth gm-C low-pass filter
 for the anti-aliasing stage of a wearable ECG and heart-sound front end. It is
 built on IHP SG13G2 with the sg13_hv MOS devices, runs from 3.0 to 3.6 V over
 -20 to 85 C, and has a corner frequency of 10.0 kHz that you set in production
-with a 5-bit trim code. A power-down pin turns it off between acquisition
-bursts.
+with a 5-bit trim code. A second range of 20.0 kHz, selected by the range
+pin, serves sensors that need the whole audio band. A power-down pin turns it
+off between acquisition bursts.
 
 Ten identical triode transconductors (gm_cell) and three floating MIM
 capacitors form a doubly terminated LC ladder. Gm of every cell is tuned by the
@@ -588,6 +615,10 @@ Pins
      - input
      - corner frequency code, trim4 the MSB, fc rises with the code
      - static CMOS levels (the testbenches drive them through 1 kohm)
+   * - range
+     - input
+     - 0 (vss) selects the 10.0 kHz range, 1 (vdd) the 20.0 kHz range
+     - static CMOS level, driven to a rail whenever en is high (the testbenches drive it through 1 kohm)
 
 Operating conditions
 --------------------
@@ -638,6 +669,13 @@ peak per side, each projected after 0.3 ms of settling, and then checks fc at
 the picked code by AC analysis with 1.8 pF and 2.2 pF per output. Its results
 are the rows fc_trimmed and fc_trimmed_mismatch.
 
+Each range is trimmed on its own with the same procedure. For the 20 kHz range,
+hold range high and double every frequency: the reference is taken at 2 kHz and
+the bisection runs at 20 kHz. Store both codes and apply the code of the range
+in use. The two codes lie close together, and the row range20_fc_shared_code
+gives fc in the 20 kHz range at the 10 kHz range's code, for applications that
+store one code only.
+
 Power-down and wake-up
 ----------------------
 
@@ -651,6 +689,36 @@ Raise en and the reference current together to wake the filter. It is ready
 when the output common mode and vcm are within 10 mV of their final levels and
 every bias current is within 2 %, which takes the time of the row wakeup. That
 row is measured at code 0 from the power-down state.
+
+The 20 kHz range
+----------------
+
+With range high, half of the capacitance of every ladder node is disconnected,
+so fc doubles while the transconductors, the bias, the supply current, full
+scale and linearity stay those of the 10 kHz range. Each disconnected section
+is a floating MIM capacitor whose plates are then tied to vcm, so that it never
+floats and keeps no charge. The range pin drives a local inverter in each
+section that is powered only while en is high, so a range pin left between the
+rails draws no current in power-down. While the filter runs, drive range to a
+rail.
+
+You can change the range while the filter runs. The output common mode returns
+within 10 mV, and the differential output settles to the steady response of
+the new range within 1 % of full scale, in the times of the rows
+range_change_cm and range_change_settle, in both directions. Changing from 20
+to 10 kHz halves the differential voltage of the nodes, which the ladder then
+settles over a few periods of fc.
+
+The rows of the 20 kHz range are judged with range high at every corner, and
+run what the range adds: the trim, fc at codes 0, 16 and 31, and no mismatch
+sweep, since the trim DAC is shared with the 10 kHz range. Min, typ and max
+are read as in the performance table below.
+
+{range_performance}
+
+The rows of the 20 kHz range are defined as follows.
+
+{range_definitions}
 
 Performance
 -----------
@@ -749,14 +817,23 @@ def check_images(folder):
 
 
 def table_rows(specs_list):
-    """Rows of the table: every row but the model rows that stand in a model column."""
+    """Rows of the main table: every row but the model rows that stand in a model column and the range rows."""
     hidden = set(MODEL_ROWS.values())
-    return [spec for spec in specs_list if spec["name"] not in hidden]
+    return [spec for spec in specs_list if spec["name"] not in hidden and not is_range_row(spec)]
+
+
+def range_rows(specs_list):
+    """Rows of the 20 kHz range and of the range pin."""
+    rows = [spec for spec in specs_list if is_range_row(spec)]
+    if not rows:
+        raise DatasheetError("the configuration has no rows of the 20 kHz range")
+    return rows
 
 
 def render(config, schematic, extracted, kit):
     specs = {spec["name"]: spec for spec in config["specs"]}
     rows = table_rows(config["specs"])
+    second = range_rows(config["specs"])
     corners = [corner["name"] for corner in config["corners"]]
     fom = figure_of_merit(extracted, specs)
     return TEMPLATE.format(
@@ -764,7 +841,9 @@ def render(config, schematic, extracted, kit):
         limits=config["limits"],
         corners=corner_table(config),
         performance=performance_table(specs, rows, schematic, extracted),
-        shortfalls=shortfalls(specs, rows, schematic, extracted),
+        shortfalls=shortfalls(specs, rows + second, schematic, extracted),
+        range_performance=performance_table(specs, second, schematic, extracted),
+        range_definitions=definitions_table(specs, second, corners),
         stamps=stamps_text(schematic, extracted),
         fom_run=wrap(f"Run: {escape(extracted.stamp)}, verdict SIGNOFF {extracted.verdict}."),
         definitions=definitions_table(specs, rows, corners),
