@@ -25,6 +25,7 @@ NOISE_BAND_HZ = (100.0, 10e3)
 # bench -> corners, each run in its own folder named after the bench
 RUNS = {
     "curve_response": ("tt",),
+    "curve_response_range20": ("tt",),
     "codes": CORNERS,
     "model_cells": CORNERS,
     "model": ("tt",),
@@ -33,9 +34,15 @@ RUNS = {
 }
 MODEL_BENCHES = ("model_cells", "model")
 
+# runs of a bench at a deck parameter: run -> (bench, parameter, value)
+SETTINGS = {
+    "curve_response_range20": ("curve_response", "range", 1.0),
+}
+
 # plot -> the runs it draws from
 PLOTS = {
     "response_curves": ("curve_response",),
+    "response_ranges": ("curve_response", "curve_response_range20"),
     "fc_codes": ("codes", "model_cells", "model"),
     "noise_density": ("curve_noise", "model"),
     "wakeup": ("curve_wakeup",),
@@ -210,13 +217,21 @@ def commit():
     return text + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def sim_command(bench, schematic):
-    command = ["signoff", "sim", "-j", "1", "--samples", "0", CONFIG, bench, "--corner", ",".join(RUNS[bench])]
+def sim_command(run, schematic):
+    bench = SETTINGS[run][0] if run in SETTINGS else run
+    command = ["signoff", "sim", "-j", "1", "--samples", "0", CONFIG, bench, "--corner", ",".join(RUNS[run])]
+    if run in SETTINGS:
+        _, name, value = SETTINGS[run]
+        command += ["--at", f"{name}={value:g}"]
     return command + (["--schematic"] if schematic else [])
 
 
-def run_folder(runs, bench, corner):
-    return Path(runs) / bench / "spec" / bench / corner
+def run_folder(runs, run, corner):
+    """Folder of one corner of a run; signoff sim names a run at a setting CORNER_NAME_VALUE."""
+    if run in SETTINGS:
+        bench, name, value = SETTINGS[run]
+        return Path(runs) / run / "spec" / bench / f"{corner}_{name}_{float(value)}"
+    return Path(runs) / run / "spec" / run / corner
 
 
 def simulate(runs, bench, schematic):
@@ -387,8 +402,26 @@ def draw_wakeup(runs, doc):
     save(fig, Path(doc) / "wakeup.png")
 
 
+def draw_ranges(runs, doc):
+    stamps = [read_stamp(runs, run) for run in PLOTS["response_ranges"]]
+    fig, (axis,) = figure("novagm magnitude response of both ranges at tt", [caption(stamp) for stamp in stamps])
+    for run, label, style in (("curve_response", "10 kHz range", "-"), ("curve_response_range20", "20 kHz range", "--")):
+        folder = run_folder(runs, run, "tt")
+        code = read_trim_code(folder / "run.log")
+        freq, gain = read_response(folder / "curve_response_trimmed.dat")
+        axis.semilogx(freq, gain, linestyle=style, label=f"{label}, trimmed code {code}")
+    axis.axhline(-3.01, color="0.6", linewidth=0.8, linestyle=":")
+    axis.set_ylim(-60, 5)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Differential gain (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    save(fig, Path(doc) / "response_ranges.png")
+
+
 DRAWERS = {
     "response_curves": draw_response,
+    "response_ranges": draw_ranges,
     "fc_codes": draw_fc_codes,
     "noise_density": draw_noise,
     "wakeup": draw_wakeup,

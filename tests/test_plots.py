@@ -151,3 +151,12 @@ def test_caption_names_view_command_and_commit():
              "view": "extracted", "commit": "abc1234"}
     text = plots.caption(stamp)
     assert "extracted" in text and "codes --corner tt" in text and "abc1234" in text
+
+
+def test_run_at_a_setting_names_its_bench_and_folder(tmp_path):
+    command = plots.sim_command("curve_response_range20", schematic=False)
+    assert command[command.index("--at") + 1] == "range=1"
+    assert "curve_response" in command and "curve_response_range20" not in command
+    assert plots.run_folder(tmp_path, "curve_response_range20", "tt") == (
+        tmp_path / "curve_response_range20" / "spec" / "curve_response" / "tt_range_1.0")
+    assert "--at" not in plots.sim_command("curve_response", schematic=True)

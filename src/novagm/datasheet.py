@@ -29,6 +29,7 @@ VERSION_FILES = (".config/nodeinfo.json", "VERSION", "version", ".version", "COM
 
 CURVES = (
     ("response_curves.png", "Magnitude response at codes 0, 16, 31 and the trimmed code, at tt."),
+    ("response_ranges.png", "Magnitude response of the 10 kHz and 20 kHz ranges, each at its own trimmed code, at tt."),
     ("fc_codes.png", "Corner frequency against the trim code at the five corners, transistors beside the model."),
     ("noise_density.png", "Input-referred noise density at the trimmed code at tt, transistors beside the model."),
     ("wakeup.png", "Wake-up from power-down at tt, with the output common mode, vcm and the supply current."),
