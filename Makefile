@@ -1,7 +1,7 @@
 # novagm build and checks
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := gm_cell bias_core trim_dac
+CELLS := gm_cell bias_core trim_dac range_switch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3

@@ -18,7 +18,12 @@ DIRECTIONS = {"in", "out", "inout"}
 NOVAGM_DIRECTIONS = {
     "vdd": "inout", "vss": "inout", "inp": "in", "inn": "in", "outp": "out", "outn": "out",
     "vcm": "out", "iref": "in", "en": "in",
-    "trim4": "in", "trim3": "in", "trim2": "in", "trim1": "in", "trim0": "in",
+    "trim4": "in", "trim3": "in", "trim2": "in", "trim1": "in", "trim0": "in", "range": "in",
+}
+
+# range_switch's pins as the ladder sees them
+RANGE_SWITCH_DIRECTIONS = {
+    "p": "inout", "n": "inout", "range": "in", "vcm": "in", "en": "in", "vdd": "inout", "vss": "inout",
 }
 
 
@@ -123,7 +128,7 @@ def test_missing_xschem_fails(tmp_path, monkeypatch):
         netlist(CASES / "novagm_place.sch", tmp_path)
 
 
-@pytest.mark.parametrize("cell", ["novagm", "bias_core", "trim_dac"])
+@pytest.mark.parametrize("cell", ["novagm", "bias_core", "trim_dac", "range_switch"])
 def test_every_pin_has_a_direction(cell):
     pins = symbol_pins(SYMBOLS / f"{cell}.sym")
     print(f"{cell}: {' '.join(f'{name}:{direction}' for name, direction in pins)}")
@@ -133,6 +138,10 @@ def test_every_pin_has_a_direction(cell):
 
 def test_novagm_directions():
     assert dict(symbol_pins(SYMBOLS / "novagm.sym")) == NOVAGM_DIRECTIONS
+
+
+def test_range_switch_directions():
+    assert dict(symbol_pins(SYMBOLS / "range_switch.sym")) == RANGE_SWITCH_DIRECTIONS
 
 
 def test_novagm_symbol_follows_the_macro():
@@ -152,6 +161,22 @@ def test_leaf_symbol_follows_its_netlist_and_the_macro(cell, tmp_path):
     assert instance_nets((ROOT / "spice" / "novagm.spice").read_text(), cell) == ports
 
 
+def test_range_switch_symbol_follows_its_netlist_and_the_ladder(tmp_path):
+    pins = [name for name, _ in symbol_pins(SYMBOLS / "range_switch.sym")]
+    ports = subckt_ports(netlist(SYMBOLS / "range_switch.sch", tmp_path), "range_switch")
+    assert pins == ports
+
+    # every section hangs on a node pair, with its other nets named as the ports
+    ladder = (ROOT / "spice" / "ladder.spice").read_text()
+    calls = [line.split()[1:-1] for line in ladder.splitlines()
+             if line[:1].lower() == "x" and line.split()[-1] == "range_switch"]
+    print(f"ladder sections: {len(calls)}")
+    assert len(calls) == 5
+    for nets in calls:
+        assert nets[2:] == ports[2:]
+        assert nets[0] != nets[1]
+
+
 def test_placed_novagm_connects_in_subckt_order(tmp_path):
     text = netlist(CASES / "novagm_place.sch", tmp_path)
     ports = subckt_ports((ROOT / "spice" / "novagm.spice").read_text(), "novagm")
@@ -163,5 +188,5 @@ def test_placed_novagm_connects_in_subckt_order(tmp_path):
     assert not re.search(r"^\.subckt novagm\b", text, re.M | re.I)
     includes = [Path(line.split(maxsplit=1)[1]) for line in text.splitlines() if line.startswith(".include ")]
     expected = [ROOT / "spice" / "novagm.spice", ROOT / "spice" / "ladder.spice"]
-    expected += [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in ("gm_cell", "bias_core", "trim_dac")]
+    expected += [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in ("gm_cell", "bias_core", "trim_dac", "range_switch")]
     assert [path.resolve() for path in includes] == [path.resolve() for path in expected]

@@ -9,6 +9,7 @@ spice_sym_def="tcleval(.include [set novagm_root [file normalize [file dirname [
 .include $novagm_root/build/xschem/gm_cell.spice
 .include $novagm_root/build/xschem/bias_core.spice
 .include $novagm_root/build/xschem/trim_dac.spice
+.include $novagm_root/build/xschem/range_switch.spice
 )"
 }
 V {}
@@ -28,6 +29,7 @@ B 5 -202.5 -2.5 -197.5 2.5 {name=trim3 dir=in}
 B 5 -202.5 37.5 -197.5 42.5 {name=trim2 dir=in}
 B 5 -202.5 77.5 -197.5 82.5 {name=trim1 dir=in}
 B 5 -202.5 117.5 -197.5 122.5 {name=trim0 dir=in}
+B 5 -202.5 157.5 -197.5 162.5 {name=range dir=in}
 L 4 -160 -240 160 -240 {}
 L 4 160 -240 160 240 {}
 L 4 160 240 -160 240 {}
@@ -60,10 +62,13 @@ L 4 -200 80 -160 80 {}
 T {trim1} -150 74 0 0 0.2 0.2 {}
 L 4 -200 120 -160 120 {}
 T {trim0} -150 114 0 0 0.2 0.2 {}
+L 4 -200 160 -160 160 {}
+T {range} -150 154 0 0 0.2 0.2 {}
 T {@symname} -60 -20 0 0 0.3 0.3 {}
 T {@name} 165 -270 0 0 0.2 0.2 {}
 T {Netlisting includes spice/novagm.spice, spice/ladder.spice
-and build/xschem/gm_cell.spice, bias_core.spice and trim_dac.spice
+and build/xschem/gm_cell.spice, bias_core.spice, trim_dac.spice and
+range_switch.spice
 of the novagm repository. Run make netlists there first, and put
 its xschem folder on XSCHEM_LIBRARY_PATH. The testbench must load
 the SG13G2 corner libraries for HV MOS, resistors and capacitors.} 20 290 0 0 0.2 0.2 {}

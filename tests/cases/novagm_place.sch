@@ -15,6 +15,7 @@ N -200 0 -300 0 {}
 N -200 40 -300 40 {}
 N -200 80 -300 80 {}
 N -200 120 -300 120 {}
+N -200 160 -300 160 {}
 N 200 -200 300 -200 {}
 N 200 -160 300 -160 {}
 N 200 -120 300 -120 {}
@@ -32,6 +33,7 @@ C {ipin.sym} -300 0 0 0 {name=p6 lab=trim3}
 C {ipin.sym} -300 40 0 0 {name=p7 lab=trim2}
 C {ipin.sym} -300 80 0 0 {name=p8 lab=trim1}
 C {ipin.sym} -300 120 0 0 {name=p9 lab=trim0}
+C {ipin.sym} -300 160 0 0 {name=p15 lab=range}
 C {opin.sym} 300 -200 0 0 {name=p10 lab=outp}
 C {opin.sym} 300 -160 0 0 {name=p11 lab=outn}
 C {opin.sym} 300 -120 0 0 {name=p12 lab=vcm}
