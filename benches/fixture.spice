@@ -27,8 +27,9 @@ rtrim0 trim0_src trim0 1k
 ren en_src en 1k
 
 * range pin through 1 k, and every frequency of a bench scaled with the range
-.param range=0
-vrange range_src 0 {range*vdd}
+* A bench that changes the range while running sets range_after and t_range.
+.param range=0 range_after={range} t_range=1
+vrange range_src 0 dc {range*vdd} pwl(0 {range*vdd} {t_range} {range*vdd} {t_range+10n} {range_after*vdd})
 rrange range_src range 1k
 .csparam fscale={1+range}
 
