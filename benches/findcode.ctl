@@ -1,15 +1,27 @@
 * trimmed code by the procedure's rule on AC levels
 
-* reference level at code 16 and 1 kHz
+* scale the reference and bisection tones with the range
+* Stop where the deck has no fscale, since ac would run at its default frequencies.
+let frequency = 0
+let frequency = 1e3 * fscale
+if frequency <= 0
+  echo "error: findcode needs the vector fscale from the fixture's .csparam"
+  quit 1
+end
+set reference_hz = "$&frequency"
+let frequency = 1e4 * fscale
+set bisection_hz = "$&frequency"
+
+* reference level at code 16 and 1 kHz times fscale
 * reset drops the save list, so the outputs are saved again after each one
 alterparam code = 16
 reset
 save v(outp) v(outn)
-ac lin 1 1k 1k
+ac lin 1 $reference_hz $reference_hz
 let level = db(v(outp) - v(outn))
 set reference = "$&level"
 
-* bisection at 10 kHz, up in code while fc is low
+* bisection at 10 kHz times fscale, up in code while fc is low
 set code = 16
 set step = 8
 set lastcode = 16
@@ -20,7 +32,7 @@ repeat 5
   alterparam code = $code
   reset
   save v(outp) v(outn)
-  ac lin 1 10k 10k
+  ac lin 1 $bisection_hz $bisection_hz
   let level = db(v(outp) - v(outn)) - ($reference)
   set priorcode = $lastcode
   set priorlevel = $lastlevel
@@ -58,6 +70,11 @@ end
 set trimcode = "$&best"
 
 * apply the code, and leave the including deck to give its own save list
+* a deck that searches twice names the second code through code_name
 alterparam code = $trimcode
 reset
-echo "trim_code = $trimcode"
+if $?code_name
+  echo "$code_name = $trimcode"
+else
+  echo "trim_code = $trimcode"
+end
