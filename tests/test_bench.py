@@ -106,6 +106,52 @@ def test_trim_on_fake(signoff, capsys):
         -10 * math.log10(1 + (10 / (5.7 * RATIO ** 15)) ** 6), abs=1e-3)
 
 
+def test_trim_dry_run_decks_in_the_20k_range(signoff, monkeypatch, tmp_path):
+    # tones at 2 and 20 kHz, settling halved, the AC sweep doubled
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    assert bench_trim.main(["--dry-run"]) == 0
+    run = tmp_path / "run"
+    low = (run / "trim_tone1.sp").read_text().splitlines()
+    for line in (".param range=1", "vsp inp_src vcm sin(0 0.025 2000)", "tran 5e-06 0.00065 0 5e-06"):
+        assert line in low
+    high = (run / "trim_tone2.sp").read_text().splitlines()
+    assert "vsp inp_src vcm sin(0 0.025 20000)" in high
+    assert "tran 5e-07 0.0003 0 5e-07" in high
+    assert "ac dec 40 200 200000" in (run / "trim_ac.sp").read_text().splitlines()
+
+
+@pytest.mark.parametrize("level", ["0", "1"])
+def test_trim_on_fake_in_both_ranges(signoff, monkeypatch, capsys, level):
+    # The fake's fc doubles with range = 1, so both ranges pick code 16 by the
+    # same steps, and fc doubles with them.
+    fscale = 1 + int(level)
+    monkeypatch.setenv("SIGNOFF_RANGE", level)
+    assert bench_trim.main([]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["code"] == 16
+    assert values["fc_nominal_khz"] == pytest.approx(fscale * 5.7 * RATIO ** 16, rel=0.002)
+    assert [values[f"code_step{index}"] for index in range(1, 6)] == [16, 8, 12, 14, 15]
+    assert values["level_step5_db"] == pytest.approx(
+        -10 * math.log10(1 + (10 * fscale / (fscale * 5.7 * RATIO ** 15)) ** 6), abs=1e-3)
+
+
+def test_trim_fails_on_a_sweep_of_the_other_range(signoff, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    monkeypatch.setenv("FAKE_NGSPICE_MODE", "sweep_10k")
+    assert bench_trim.main([]) == 1
+    captured = capsys.readouterr()
+    assert "fc_khz" not in captured.out
+    assert "expected 121 from 200 to 200000 Hz" in captured.err
+
+
+def test_trim_fails_on_a_garbled_range(signoff, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_RANGE", "1l")
+    assert bench_trim.main([]) == 1
+    captured = capsys.readouterr()
+    assert "fc_khz" not in captured.out
+    assert "SIGNOFF_RANGE" in captured.err
+
+
 def test_drift_on_fake(signoff, capsys):
     assert bench_drift.main([]) == 0
     values = figures(capsys.readouterr().out)

@@ -76,3 +76,13 @@ def test_nan_response():
     gain[5] = np.nan
     with pytest.raises(ValueError, match="NaN"):
         corner_hz(FREQ, gain)
+
+
+def test_corner_in_the_20k_range():
+    # the sweep and the reference both doubled, as the trim bench uses them
+    freq = 2 * FREQ
+    gain = butterworth(20e3, freq)
+    assert corner_hz(freq, gain, reference_hz=2e3) == pytest.approx(20e3, rel=0.002)
+    assert gain_db(freq, gain, 2e3) == pytest.approx(0.0, abs=1e-3)
+    assert not within(corner_hz(freq, gain, reference_hz=2e3), 10e3)
+

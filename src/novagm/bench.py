@@ -38,9 +38,9 @@ def number(value):
     return f"{value:.6g}"
 
 
-def tone_periods(freq_hz):
+def tone_periods(freq_hz, settle_s=SETTLE_S):
     """Whole periods that fill about the settling time, at least one."""
-    return max(1, round(freq_hz * SETTLE_S))
+    return max(1, round(freq_hz * settle_s))
 
 
 def range_level(environ):
@@ -75,6 +75,12 @@ class Bench:
         self.range_level = range_level(environ)
         self.fscale = 1.0 + self.range_level
         self.timeout = RUN_TIMEOUT_S
+
+        # scale the settling time, the AC sweep and its reference point with the range
+        self.settle_s = SETTLE_S / self.fscale
+        self.ac_start_hz = AC_START_HZ * self.fscale
+        self.ac_stop_hz = AC_STOP_HZ * self.fscale
+        self.reference_hz = response.REFERENCE_HZ * self.fscale
 
         # check the project root
         if not (self.root / FIXTURE).is_file():
@@ -119,7 +125,7 @@ class Bench:
     def tone_deck(self, name, code, freq_hz):
         period = 1.0 / freq_hz
         step = period / STEPS_PER_PERIOD
-        stop = SETTLE_S + tone_periods(freq_hz) * period
+        stop = self.settle_s + tone_periods(freq_hz, self.settle_s) * period
         stimulus = [
             f"vsp inp_src vcm sin(0 {TONE_AMPLITUDE_V:g} {freq_hz:g})",
             f"vsn inn_src vcm sin(0 {-TONE_AMPLITUDE_V:g} {freq_hz:g})",
@@ -143,7 +149,7 @@ class Bench:
         if temp_c is not None:
             control += ["op", "print v(temper_probe)"]
         control += [
-            f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}",
+            f"ac dec {AC_POINTS_PER_DECADE} {self.ac_start_hz:g} {self.ac_stop_hz:g}",
             f"wrdata {name}.dat v(outp)-v(outn) v(inp)-v(inn)",
         ]
         where = "" if temp_c is None else f", {temp_c:g} C"
@@ -200,10 +206,10 @@ class Bench:
         time, (output, inputs) = read_wrdata(self.workdir / f"{name}.dat", 2)
 
         # project both signals over the periods after settling
-        periods = tone_periods(freq_hz)
+        periods = tone_periods(freq_hz, self.settle_s)
         try:
-            out_amplitude = tone.amplitude(time, output, freq_hz, SETTLE_S, periods)
-            in_amplitude = tone.amplitude(time, inputs, freq_hz, SETTLE_S, periods)
+            out_amplitude = tone.amplitude(time, output, freq_hz, self.settle_s, periods)
+            in_amplitude = tone.amplitude(time, inputs, freq_hz, self.settle_s, periods)
         except ValueError as error:
             raise SpiceOutputError(f"{name}.dat: {error}") from None
 
@@ -231,26 +237,26 @@ class Bench:
         """Frequency and complex gain from the wrdata file of one AC sweep."""
         freq, (output, inputs) = read_wrdata(self.workdir / f"{name}.dat", 2, complex_values=True)
 
-        # reject a sweep that stopped short
-        expected = AC_POINTS_PER_DECADE * round(math.log10(AC_STOP_HZ / AC_START_HZ)) + 1
+        # reject a sweep that stopped short or was left at another range
+        start, stop = self.ac_start_hz, self.ac_stop_hz
+        expected = AC_POINTS_PER_DECADE * round(math.log10(stop / start)) + 1
         if freq.size != expected or not (
-                math.isclose(freq[0], AC_START_HZ, rel_tol=1e-6)
-                and math.isclose(freq[-1], AC_STOP_HZ, rel_tol=1e-6)):
+                math.isclose(freq[0], start, rel_tol=1e-6) and math.isclose(freq[-1], stop, rel_tol=1e-6)):
             raise SpiceOutputError(
                 f"{name}.dat: {freq.size} points from {freq[0]:g} to {freq[-1]:g} Hz, "
-                f"expected {expected} from {AC_START_HZ:g} to {AC_STOP_HZ:g} Hz")
+                f"expected {expected} from {start:g} to {stop:g} Hz")
         if np.any(np.abs(np.abs(inputs) - 1) > 0.2):
             raise BenchError(f"{name}: differential input is not 1 V over the whole sweep")
         return freq, output / inputs
 
     def ac_corner_hz(self, name, code, temp_c=None, load_f=None):
         freq, gain = self.ac_response(name, code, temp_c, load_f)
-        return corner(name, freq, gain)
+        return corner(name, freq, gain, self.reference_hz)
 
 
-def corner(name, freq, gain):
+def corner(name, freq, gain, reference_hz=response.REFERENCE_HZ):
     try:
-        return response.corner_hz(freq, gain)
+        return response.corner_hz(freq, gain, reference_hz=reference_hz)
     except ValueError as error:
         raise BenchError(f"{name}: {error}") from None
 

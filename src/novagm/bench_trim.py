@@ -12,13 +12,15 @@ LOADS_F = (1.8e-12, 2.2e-12)
 
 def run(dry_run):
     bench = Bench("trim")
-    progress(f"trim bench, corner {bench.corner or 'unnamed'}, decks in {bench.workdir}")
+    target_hz = TARGET_HZ * bench.fscale
+    progress(f"trim bench, corner {bench.corner or 'unnamed'}, range {bench.range_level:g}, "
+             f"target {target_hz / 1e3:g} kHz, decks in {bench.workdir}")
 
     # write the first decks only, since later codes depend on the levels
     if dry_run:
         decks = [
-            bench.write("trim_tone1", bench.tone_deck("trim_tone1", START_CODE, REFERENCE_HZ)),
-            bench.write("trim_tone2", bench.tone_deck("trim_tone2", START_CODE, TARGET_HZ)),
+            bench.write("trim_tone1", bench.tone_deck("trim_tone1", START_CODE, REFERENCE_HZ * bench.fscale)),
+            bench.write("trim_tone2", bench.tone_deck("trim_tone2", START_CODE, target_hz)),
             bench.write("trim_ac", bench.ac_deck("trim_ac", START_CODE)),
         ]
         for deck in decks:
@@ -37,12 +39,13 @@ def run(dry_run):
         progress(f"{name}: code {code}, {freq_hz:g} Hz, {value:.4f} dB")
         return value
 
-    result = trim(level)
+    result = trim(level, bench.fscale)
     progress(f"trim: code {result.code}, estimated fc error {result.error_pct:+.2f} %")
 
     # check fc at the picked code by AC, at the trim load and at both ends of its tolerance
     fc_hz = bench.ac_corner_hz("trim_ac", result.code)
-    progress(f"trim_ac: code {result.code}, fc {fc_hz / 1e3:.4f} kHz")
+    progress(f"trim_ac: code {result.code}, fc {fc_hz / 1e3:.4f} kHz, "
+             f"{(fc_hz / target_hz - 1) * 100:+.2f} % from the target")
     print(f"fc_nominal_khz = {number(fc_hz / 1e3)}")
     for load_f in LOADS_F:
         name = f"trim_ac_{load_f * 1e12:g}p".replace(".", "p")

@@ -40,18 +40,26 @@ def _measure(level, code, freq_hz, record):
     return value
 
 
-def trim(level):
-    """Pick the trim code from six calls of level(code, freq_hz) -> dB."""
+def trim(level, fscale=1.0):
+    """Pick the trim code from six calls of level(code, freq_hz) -> dB.
+
+    Both tones are multiplied by fscale, which is 1 + range: 1 kHz and
+    10 kHz in the 10 kHz range, 2 kHz and 20 kHz in the 20 kHz range.
+    """
+    if not (math.isfinite(fscale) and fscale > 0):
+        raise TrimError(f"frequency scale must be positive, got {fscale!r}")
+    reference_hz = REFERENCE_HZ * fscale
+    target_hz = TARGET_HZ * fscale
     record = []
 
     # take the passband reference at mid code
-    reference = _measure(level, START_CODE, REFERENCE_HZ, record)
+    reference = _measure(level, START_CODE, reference_hz, record)
     target = reference - DROP_DB
 
-    # bisect on the 10 kHz level, moving up while fc is too low
+    # bisect on the level at the target, moving up while fc is too low
     code = START_CODE
     for step in STEPS:
-        level_db = _measure(level, code, TARGET_HZ, record)
+        level_db = _measure(level, code, target_hz, record)
         code += step if level_db < target else -step
 
     # estimate the level per code from the last two codes
@@ -59,7 +67,7 @@ def trim(level):
     step_db = (last.level_db - before.level_db) / (last.code - before.code)
     if not step_db > 0:
         raise TrimError(
-            f"10 kHz level does not rise from code {before.code} to {last.code} "
+            f"{target_hz:g} Hz level does not rise from code {before.code} to {last.code} "
             f"({before.level_db:.3f} to {last.level_db:.3f} dB)")
 
     # The bisection leaves the crossing within one code of the last code, so

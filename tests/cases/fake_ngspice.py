@@ -13,8 +13,8 @@ RATIO = (17.3 / 5.7) ** (1 / 31)
 TEMPCO = 5e-4
 
 
-def gain(freq_hz, code, temp_c):
-    fc = FC0_HZ * RATIO ** code * (1 + TEMPCO * (temp_c - 27))
+def gain(freq_hz, code, temp_c, level=0.0):
+    fc = (1 + level) * FC0_HZ * RATIO ** code * (1 + TEMPCO * (temp_c - 27))
     s = 1j * freq_hz / fc
     return 1 / (s ** 3 + 2 * s ** 2 + 2 * s + 1)
 
@@ -49,6 +49,8 @@ def main():
 
     # read the deck settings
     code = int(re.findall(r"^\.param code=(\d+)", text, re.MULTILINE)[-1])
+    ranges = re.findall(r"^\.param range=(\S+)", text, re.MULTILINE)
+    level = float(ranges[-1]) if ranges else 0.0
     temps = re.findall(r"^\.temp (\S+)", text, re.MULTILINE)
     temp_c = float(temps[-1]) if temps else 27.0
     output = Path(re.search(r"^wrdata (\S+)", text, re.MULTILINE).group(1))
@@ -63,13 +65,18 @@ def main():
         amplitude, freq = (float(value) for value in re.search(r"^vsp \S+ \S+ sin\(0 (\S+) (\S+)\)", text, re.MULTILINE).groups())
         stop, step = float(tran.group(2)), float(tran.group(3))
         time = np.append(np.arange(0, stop, step * 0.97), stop)
-        response = gain(freq, code, temp_c)
+        response = gain(freq, code, temp_c, level)
         inputs = 2 * amplitude * np.sin(2 * np.pi * freq * time)
         outputs = 2 * amplitude * abs(response) * np.sin(2 * np.pi * freq * time + np.angle(response))
         write_rows(output, time, [lambda i: [outputs[i]], lambda i: [inputs[i]]])
     else:
-        freq = np.logspace(2, 5, 121)
-        response = gain(freq, code, temp_c)
+        # sweep as the deck asks, or from 100 Hz to 100 kHz as a deck left in the 10 kHz range
+        sweep = re.search(r"^ac dec (\d+) (\S+) (\S+)", text, re.MULTILINE)
+        per_decade, start, stop = int(sweep.group(1)), float(sweep.group(2)), float(sweep.group(3))
+        if mode == "sweep_10k":
+            start, stop = 100.0, 100e3
+        freq = np.logspace(math.log10(start), math.log10(stop), per_decade * round(math.log10(stop / start)) + 1)
+        response = gain(freq, code, temp_c, level)
         write_rows(output, freq, [lambda i: [response[i].real, response[i].imag], lambda i: [1.0, 0.0]])
 
     # spoil the output on request

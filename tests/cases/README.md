@@ -11,7 +11,7 @@ These inputs were written for the project's own tests.
 | rc_ac_nan.dat | rc_ac.dat with one value of line 13 replaced by nan |
 | rc_ac_truncated.dat | rc_ac.dat without its last line |
 | empty.dat | an empty file |
-| fake_ngspice.py | a stand-in simulator for the command-bench tests, which writes ideal Butterworth responses |
+| fake_ngspice.py | a stand-in simulator for the command-bench tests, which writes ideal Butterworth responses over the deck's AC sweep, with fc doubled at range = 1 (mode sweep_10k keeps the sweep at 100 Hz to 100 kHz) |
 | noise_summary.txt | hand-written noise summary in the form of ngspice's `print all` of the noise2 plot, with shares of 36 % and 64 % |
 | noise_summary_garbled.txt | noise_summary.txt with one digit of line 6 replaced by the letter O |
 | noise_summary_short.txt | noise_summary.txt with M2B's total halved, so that the generators no longer add to the total |
@@ -63,3 +63,5 @@ These inputs were written for the project's own tests.
 | headroom_case_garbled.txt | headroom_case.txt with one digit of line 7 replaced by the letter l |
 | headroom_case_short.txt | headroom_case.txt without its line 19 (M3B's vdss) |
 | wakeup_bands_cases.sp | hand-written deck of PWL nets after an enable at 5 us (one back in its band for good 13 us after enable, one that leaves its band for good, one that never reaches it), run by tests/test_wakeup_bands.py through benches/wakeup_bands.ctl |
+| findcode_cases.sp | hand-written deck of an ideal third-order Butterworth LC ladder, fc = (1 + range) x shift x 5.7 kHz x (17.3/5.7)^(code/31), run through benches/findcode.ctl with 10 kHz 0.2 codes below code 21, in both ranges, 0.3 codes above code 3, and with 20 kHz near code 16 at range = 0 |
+| findcode_no_scale.sp | the same ladder at range = 0 without .csparam, so that findcode.ctl has no fscale |
