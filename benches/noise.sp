@@ -16,8 +16,11 @@ vin inp_src inn_src dc 0 ac 1
 .control
 .include findcode.ctl
 
-* integrate from 100 Hz to 10 kHz, the totals plot is current afterwards
-noise v(outp,outn) vin dec 40 100 10k
+* integrate from 100 Hz to 10 kHz times fscale, the totals plot is current afterwards
+* the lower limit stays at 100 Hz in both ranges
+let frequency = 1e4 * fscale
+set stop_hz = "$&frequency"
+noise v(outp,outn) vin dec 40 100 $stop_hz
 let vn_uv = inoise_total * 1e6
 let on_uv = onoise_total * 1e6
 echo "vn_uv = $&vn_uv"

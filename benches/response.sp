@@ -12,10 +12,18 @@ vsn inn_src vcm dc 0 ac -0.5
 .control
 .include findcode.ctl
 
-* response at the trimmed code
+* sweep limits and the passband point, scaled with the range
+let frequency = 100 * fscale
+set start_hz = "$&frequency"
+let frequency = 1e5 * fscale
+set stop_hz = "$&frequency"
+let frequency = 1e3 * fscale
+set pass_hz = "$&frequency"
+
+* response at the trimmed code, gain_1k_db read at 1 kHz times fscale
 save v(outp) v(outn)
-ac dec 40 100 100k
+ac dec 40 $start_hz $stop_hz
 let gain = db(v(outp) - v(outn))
-meas ac gain_1k_db find gain at=1k
+meas ac gain_1k_db find gain at=$pass_hz
 meas ac fc_hz when gain=-3.01 fall=1
 .endc
