@@ -163,7 +163,7 @@ def ac_deck(bench, codes):
             f"alterparam code = {code}",
             "reset",
             "save v(outp) v(outn) v(inp) v(inn)",
-            f"ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}",
+            f"ac dec {AC_POINTS_PER_DECADE} {bench.ac_start_hz:g} {bench.ac_stop_hz:g}",
             f"wrdata model_ac_code{code}.dat v(outp)-v(outn) v(inp)-v(inn)",
             "destroy all",
         ]
@@ -411,12 +411,11 @@ def run_codes(every_code):
 def trim_model(blocks, fscale):
     """The trim procedure on the model at the range's frequencies, simulating each code that it asks for."""
     def level(code, freq_hz):
-        freq_hz *= fscale
         value = model.gain_db(blocks.ladder, blocks.cell(code), freq_hz)
         progress(f"model level: code {code}, {freq_hz:g} Hz, {value:.4f} dB")
         return value
 
-    return trim(level)
+    return trim(level, fscale)
 
 
 def run_check():
