@@ -8,8 +8,6 @@ iref0 0 iref dc 2u
 vsp inp_src vcm dc 0 ac 0.5
 vsn inn_src vcm dc 0 ac -0.5
 
-.csparam supply={vdd}
-
 .control
 * sweep the codes in one session, so that a mismatch sample holds for all of them
 * The trim sources are altered in place rather than through alterparam and
@@ -27,11 +25,11 @@ repeat 32
   let bit2 = floor(word / 4) - 2 * floor(word / 8)
   let bit1 = floor(word / 2) - 2 * floor(word / 4)
   let bit0 = word - 2 * floor(word / 2)
-  let level4 = bit4 * supply
-  let level3 = bit3 * supply
-  let level2 = bit2 * supply
-  let level1 = bit1 * supply
-  let level0 = bit0 * supply
+  let level4 = bit4 * trim_high
+  let level3 = bit3 * trim_high
+  let level2 = bit2 * trim_high
+  let level1 = bit1 * trim_high
+  let level0 = bit0 * trim_high
   alter vtrim4 dc = $&level4
   alter vtrim3 dc = $&level3
   alter vtrim2 dc = $&level2

@@ -28,10 +28,20 @@ set lastcode = 16
 set lastlevel = 0
 set priorcode = 16
 set priorlevel = 0
+* Each step alters the trim sources in place, since alterparam and reset would
+* parse the whole macro again for every code.
 repeat 5
-  alterparam code = $code
-  reset
-  save v(outp) v(outn)
+  let word = $code
+  let level4 = floor(word / 16) * trim_high
+  let level3 = (floor(word / 8) - 2 * floor(word / 16)) * trim_high
+  let level2 = (floor(word / 4) - 2 * floor(word / 8)) * trim_high
+  let level1 = (floor(word / 2) - 2 * floor(word / 4)) * trim_high
+  let level0 = (word - 2 * floor(word / 2)) * trim_high
+  alter vtrim4 dc = $&level4
+  alter vtrim3 dc = $&level3
+  alter vtrim2 dc = $&level2
+  alter vtrim1 dc = $&level1
+  alter vtrim0 dc = $&level0
   ac lin 1 $bisection_hz $bisection_hz
   let level = db(v(outp) - v(outn)) - ($reference)
   set priorcode = $lastcode

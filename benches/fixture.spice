@@ -32,6 +32,7 @@ ren en_src en 1k
 vrange range_src 0 dc {range*vdd} pwl(0 {range*vdd} {t_range} {range*vdd} {t_range+10n} {range_after*vdd})
 rrange range_src range 1k
 .csparam fscale={1+range}
+.csparam trim_high={vdd}
 
 * inputs through 1 k per side from the vcm pin
 rinp inp_src inp 1k

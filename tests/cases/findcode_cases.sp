@@ -1,19 +1,37 @@
 * findcode cases on an ideal ladder
 
-* third-order Butterworth LC ladder between 1 k ends, fc = fscale * shift * 5.7 kHz * ratio ** code
+* third-order Butterworth ladder of ideal transconductors and capacitors, doubly
+* terminated, fc = fscale * shift * 5.7 kHz * ratio ** code. The code is read
+* from trim sources, as the fixture drives the macro's trim pins, so that a search
+* that alters the sources in place moves fc as one that sets the parameter.
 .param range=0
 .param code=16
+.param vdd=1
 .param shift=0.8210738613541307
-.param twopi=6.283185307179586
 .param ratio={pow(17.3/5.7, 1/31)}
-.param fc={(1+range)*shift*5.7e3*pow(ratio, code)}
+.param fbase=1e4
+.param g=1e-3
+.param cn={g/(6.283185307179586*fbase)}
+.param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 .csparam fscale={1+range}
+.csparam trim_high={vdd}
+vtrim4 trim4 0 {bit4*vdd}
+vtrim3 trim3 0 {bit3*vdd}
+vtrim2 trim2 0 {bit2*vdd}
+vtrim1 trim1 0 {bit1*vdd}
+vtrim0 trim0 0 {bit0*vdd}
+bword word 0 v = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / {vdd}
+bscale scale 0 v = {(1+range)*shift*5.7e3/fbase} * pow({ratio}, v(word))
+
+* source and load terminations as transconductors, the inductor as a gyrator and capacitor
 vs source 0 dc 0 ac 1
-rs source inner 1k
-c1 inner 0 {1/(twopi*fc*1e3)}
-l2 inner outp {2e3/(twopi*fc)}
-c3 outp 0 {1/(twopi*fc*1e3)}
-rl outp 0 1k
+bin 0 inner i = {g} * v(scale) * (v(source) - v(inner) - v(coil))
+c1 inner 0 {cn}
+bcoil 0 coil i = {g} * v(scale) * (v(inner) - v(outp))
+c2 coil 0 {2*cn}
+bout 0 outp i = {g} * v(scale) * (v(coil) - v(outp))
+c3 outp 0 {cn}
 voutn outn 0 dc 0
 
 .control
