@@ -14,7 +14,7 @@ T {2/0.45, rangeb high while en is low} 0 60 0 0 0.2 0.2 {}
 T {1/0.45} -130 200 0 0 0.2 0.2 {}
 T {1/0.45, no path to vss in power-down} -130 340 0 0 0.2 0.2 {}
 T {series gates} 400 120 0 0 0.4 0.4 {}
-T {Closed while range is low (10 kHz range), when the section adds 7.9 pF to the node pair.} 400 170 0 0 0.25 0.25 {}
+T {Closed while range is low (10 kHz range), when the section adds 7.8 pF to the node pair.} 400 170 0 0 0.25 0.25 {}
 T {4/0.45, carries the low end of the swing} 440 350 0 0 0.2 0.2 {}
 T {0.28 uA peak} 426 350 0 1 0.2 0.2 {layer=4}
 T {16/0.45 in two fingers, 5 kohm alone at ss_cold} 840 350 0 0 0.2 0.2 {}
@@ -24,7 +24,7 @@ T {0.28 uA peak} 1726 350 0 1 0.2 0.2 {layer=4}
 T {16/0.45 in two fingers, 5 kohm alone at ss_cold} 2140 350 0 0 0.2 0.2 {}
 T {0.28 uA peak} 2126 350 0 1 0.2 0.2 {layer=4}
 T {switched capacitor} 1080 620 0 0 0.4 0.4 {}
-T {two 50.92 um squares in antiparallel, 7.9 pF,
+T {two 50.92 um squares in antiparallel, 7.8 pF,
 so that the bottom plates balance} 1080 670 0 0 0.2 0.2 {}
 T {tie, 1/0.45, plates at vcm within 1 us} 460 570 0 0 0.2 0.2 {}
 T {off} 446 570 0 1 0.2 0.2 {layer=4}
