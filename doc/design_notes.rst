@@ -74,31 +74,69 @@ spice/ladder.spice and the capacitance that they make with the kit's cap_cmim
    * - Node
      - Target
      - Grounded per side
-     - Floating
+     - Floating, fixed and switched
      - cap_cmim units
    * - 1
      - 2 Cu = 31.44 pF
      - 5 outputs, 4 inputs, 60 fF wire: 23.88 pF
-     - 19.50 pF
-     - 4 of 56.96 um square
+     - 3.82 + 15.59 = 19.41 pF
+     - 2 of 35.64 um square, and two range_switch sections
    * - 2
      - 2 Cu = 31.44 pF
      - 3 outputs, 2 inputs, 40 fF wire: 14.24 pF
-     - 24.32 pF
-     - 4 of 63.61 um square
+     - 8.67 + 15.59 = 24.26 pF
+     - 2 of 53.70 um square, and two range_switch sections
    * - 3
      - Cu = 15.72 pF
      - 2 outputs, 2 inputs, 30 fF wire, 2 pF load: 11.58 pF
-     - 9.93 pF
-     - 2 of 57.47 um square
+     - 2.10 + 7.79 = 9.90 pF
+     - 2 of 26.43 um square, and one range_switch section
 
 The grounded column is what the sides leave for each node. It allows 4.72 to
 4.75 pF per output, about 1.5 % under CCP alone, so the capacitance of every
-node is that much over its target and the trim takes it up. Each node's
-floating capacitor is split into antiparallel halves so that the
-bottom-plate parasitics balance. The MIM area is about 35,800 um^2 for the
-ladder and 85,100 um^2 for the capacitors inside the ten cells (CCP, CCN,
-the booster capacitors CBA and CBB, and the divider bypass CFP and CFN).
+node is that much over its target and the trim takes it up. The switched
+sections add the junction capacitance of their series gates, so each node's
+floating capacitance is about 0.1 pF under the 19.50, 24.32 and 9.93 pF of the
+first cut, which gives the same fc at code 16 (10.718 against 10.717 kHz at tt
+on the schematic). Each fixed capacitor is split into antiparallel halves so
+that the bottom-plate parasitics balance. The MIM area is about 35,600 um^2
+for the ladder and 85,100 um^2 for the capacitors inside the ten cells (CCP,
+CCN, the booster capacitors CBA and CBB, and the divider bypass CFP and CFN).
+
+Second range
+------------
+
+The range pin selects a 20.0 kHz range by disconnecting half of each node's
+capacitance. Half is taken of the node's whole differential capacitance, the
+grounded common-mode capacitors, device and wire capacitance included, so the
+fixed floating part is what remains after the grounded half: 3.8, 8.7 and
+2.1 pF. The switched part is built of one leaf, range_switch, a 7.8 pF
+section of two 50.92 um cap_cmim squares in antiparallel. Nodes 1 and 2 carry
+two sections each and node 3 one, so that a single drawn leaf serves every
+node. The plan asks for one section a node; two equal units on nodes 1 and 2
+give the same capacitance within 0.2 % and one layout.
+
+Each plate of a section reaches its node through a transmission gate, closed
+while range is low. When the gates open, PMOS ties hold both plates at vcm, so
+the section never floats and comes back with no differential charge. rangeb
+is made in each section by a NAND of range and en. With en low its NMOS path
+is open and a PMOS holds rangeb high, so a range pin left between the rails
+draws no current in power-down, and the plates then follow their held nodes
+through the NMOS halves.
+
+The PMOS halves are 16/0.45 um. At 10 um the PMOS half alone read 5.7 kohm at
+vcm - 0.3 V at ss_cold against the 5 kohm budget (design failure note "Series
+PMOS of range_switch over its budget"). vcm at ss_cold is now 1.76 V, not the
+1.98 V that the plan assumed before the bias_core headroom change, so the NMOS
+halves conduct at every corner too. The PMOS-alone row stays at ss_cold, where
+the NMOS threshold is highest; at ff_cold the PMOS half alone reads 52 kohm
+while the whole gate reads 0.39 kohm.
+
+The trim procedure and every bench frequency scale with the deck parameter
+fscale = 1 + range. The 20 kHz range adds a short deck, reach, in place of the
+32-code sweep: fc at codes 0, 16 and 31, the procedure's code in both ranges,
+and fc at the 10 kHz range's code for the stretch row that uses one code for
+both ranges.
 
 Trim range over the corners
 ---------------------------

@@ -38,6 +38,7 @@ DRAWINGS = (
     ("gm_cell_schematic.png", "gm_cell, the triode transconductor with its common-mode loop and boosters, drawn by xschem (make schematic-png)."),
     ("bias_core_schematic.png", "bias_core, which makes vcm and the bias lines from the reference current, drawn by xschem (make schematic-png)."),
     ("trim_dac_schematic.png", "trim_dac, which sets the current ratio x from trim4..trim0, drawn by xschem (make schematic-png)."),
+    ("range_switch_schematic.png", "range_switch, one switched 7.8 pF section of a ladder node with its gates, ties and range inverter, drawn by xschem (make schematic-png)."),
     ("gm_cell_layout.png", "gm_cell layout, drawn in Magic by layout/gm_cell.tcl and plotted by make layout-png."),
 )
 
@@ -575,7 +576,7 @@ the reference current.
      iref -------> bias_core <--- vd2 --- trim_dac <--- trim4..trim0
      en ---------> bias_core, trim_dac, ladder          vcm ---> pin vcm
 
-The schematics of the three cells and the layout of gm_cell are at the end of
+The schematics of the four cells and the layout of gm_cell are at the end of
 this datasheet.
 
 Pins
