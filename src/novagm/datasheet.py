@@ -790,10 +790,11 @@ def wrap(text, indent=""):
 
 def stamps_text(schematic, extracted):
     entries = [
-        f"- Schematic: {escape(schematic.stamp)}, verdict SIGNOFF {schematic.verdict}. All three cells are"
+        f"- Schematic: {escape(schematic.stamp)}, verdict SIGNOFF {schematic.verdict}. All four cells are"
         " simulated from their schematics.",
         f"- Extracted layout: {escape(extracted.stamp)}, verdict SIGNOFF {extracted.verdict}. gm_cell is"
-        " simulated from its extracted layout in the ladder, bias_core and trim_dac from their schematics.",
+        " simulated from its extracted layout in the ladder, bias_core, trim_dac and range_switch from their"
+        " schematics.",
         "- Model: the model rows of the extracted run.",
     ]
     return "\n".join(wrap(entry, "  ") for entry in entries)
