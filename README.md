@@ -25,7 +25,7 @@ Filters" (B. Stefanelli, section 3.2), which the trim DAC sets.
 
 gm_cell is drawn in Magic (layout/gm_cell.tcl), DRC clean and LVS matched,
 and every row of the specification simulates its extracted netlist in the
-ladder. bias_core and trim_dac are schematics: they are not drawn yet. A
+ladder. bias_core, trim_dac and range_switch are schematics: they are not drawn yet. A
 Python model of the ladder (src/novagm/model.py) takes its parameters from
 block simulations at each corner and is compared with the filter on
 transistors by the `model` bench. The datasheet, doc/datasheet.rst, is written
@@ -120,14 +120,14 @@ line of its run is its verdict, and only a run whose last line is
 SIGNOFF PASS is signed off. The runs named under the results table end
 SIGNOFF PASS in both views, and so does `signoff run -j 2
 signoff/gm_cell.toml` at commit 8632338. `signoff/pending` lists what is not
-built yet, the second range.
+met or not built yet, and is empty at present.
 
 ```
 make              # netlist the cells and run the filter's response at tt
 make layout       # draw gm_cell (build/layout/gm_cell.gds)
 make pex          # the project's own extraction of gm_cell, which every row simulates
 make layout-png   # redraw doc/gm_cell_layout.png
-make schematic-png  # the three leaf schematics into doc/, drawn by xschem (needs rsvg-convert and ImageMagick)
+make schematic-png  # the four leaf schematics into doc/, drawn by xschem (needs rsvg-convert and ImageMagick)
 make plots        # the datasheet's curves, from their own signoff sim runs
 make records      # records on the model (1000 trimmed parts, fc against temperature, noise density) into doc/records
 make datasheet RUN_COMMIT=...  # doc/datasheet.rst from the schematic and extracted sign-off runs
@@ -143,7 +143,7 @@ The CI time of each part is in the design notes, section "CI budget".
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf schematics (gm_cell, bias_core, trim_dac), their symbols and the novagm macro's symbol |
+| xschem/ | leaf schematics (gm_cell, bias_core, trim_dac, range_switch), their symbols and the novagm macro's symbol |
 | spice/ | ladder and top level |
 | benches/ | ngspice testbenches and their shared fixtures |
 | src/novagm/ | measurement code (ngspice output, fc extraction, worst case, tone projection, trim procedure, command benches), the ladder model, the records, the README table and the datasheet generator |
