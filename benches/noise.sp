@@ -3,9 +3,6 @@
 .include ../spice/novagm.spice
 .include fixture.spice
 
-* ngspice's .noise does not run on KLU, which the sign-off's options choose;
-* Sparse's default pivot threshold leaves ss_hot without a DC operating point
-.option sparse pivrel=1e-2
 
 * enabled, one floating differential source so that .noise refers to it
 ven en_src 0 {vdd}
@@ -15,6 +12,13 @@ vin inp_src inn_src dc 0 ac 1
 
 .control
 .include findcode.ctl
+
+* The search runs on the sign-off's KLU, and .noise, which does not run on KLU,
+* on Sparse. The options follow the search's last reset, which would read the
+* netlist's again. Sparse's default pivot threshold leaves ss_hot without a DC
+* operating point.
+option sparse
+option pivrel=1e-2
 
 * integrate from 100 Hz to 10 kHz times fscale, the totals plot is current afterwards
 * the lower limit stays at 100 Hz in both ranges

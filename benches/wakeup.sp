@@ -14,15 +14,26 @@ iref0 0 iref dc {2u*iref_scale} pwl(0 0 {t_enable} 0 {t_enable+10n} {2u*iref_sca
 vsp inp_src vcm dc 0
 vsn inn_src vcm dc 0
 
+* temperature of the run, read back by the control section
+btemper temper_probe 0 v=temper
+
 .control
 .include wakeup_ref.ctl
+let celsius = v(temper_probe)
+set celsius = "$&celsius"
 
 * power-down current, held 4 ms with en low
 * Nothing switches here, so microsecond steps serve. The reading counts only
-* if its two last milliseconds differ by under 1 %. The 20 kHz range runs the
-* wake-up alone, since the pd_current bench holds the power-down current at
-* every level of the range pin and the supply current is the same in both ranges.
-if fscale < 1.5
+* if its two last milliseconds differ by under 1 %. It is read hot only, where
+* leakage is largest and the power-down row is judged, because the cold runs
+* take minutes on the extracted cell. The 20 kHz range runs the wake-up alone,
+* since the pd_current bench holds the power-down current at every level of the
+* range pin and the supply current is the same in both ranges.
+let hot = 0
+if $celsius > 50
+  let hot = fscale lt 1.5
+end
+if hot
   alterparam t_enable = 10m
   reset
   save i(vdd)
@@ -51,7 +62,14 @@ echo "idd_ua = $&idd_ua"
 .include wakeup.ctl
 
 * supply current at the highest code, enabled from the start
-if fscale < 1.5
+* read at room temperature only, where the supply current row is judged
+let room = 0
+if $celsius > 20
+  if $celsius < 35
+    let room = fscale lt 1.5
+  end
+end
+if room
   alterparam code = 31
   alterparam t_enable = 10n
   reset
