@@ -823,8 +823,16 @@ corner that it runs at:
   noise enters its output node as Gm vn, and the model refers the output
   noise back to the input (section 2.2).
 
+In the 20 kHz range the model drops the range_switch sections from their
+nodes. Each section's capacitance is read from the cap_cmim pair inside
+range_switch in the netlist under test and simulated on its node with ideal
+switches, so the cap corner counts. The closed gates add about 22 fF to a
+7.8 pF section and an open section leaves about 3 fF across its node, which
+the model leaves out (about 0.2 % and 0.1 % of fc). The noise band is then
+100 Hz to 20 kHz.
+
 The trim procedure of src/novagm/trim.py then runs on the model's levels at
-10 kHz and 1 kHz, and the bench compares the model's fc with the filter's on
+10 kHz and 1 kHz (20 kHz and 2 kHz in the 20 kHz range), and the bench compares the model's fc with the filter's on
 transistors (an AC run of the whole filter) at codes 0, 16 and 31 and at the
 picked code. The table is from the extracted run (``signoff run -j 4
 signoff/novagm.toml`` at commit 11a2b74, model rows and the model bench's

@@ -405,3 +405,96 @@ it, with figures from the extracted cell unless it says otherwise.
        resistor alone). The review's 2.5 Mohm and 248 kohm take the width
        off once. RC is now 45 um, 146 kohm (H3).
      - Reading, and the resistor sweep above.
+
+Review of the second range
+--------------------------
+
+The plan's section on the second range was reviewed before it was built, by
+reading and hand calculation. P1 to P6 are its findings. Figures are from the
+sign-off run of the extracted cell at commit 8bc8348 (``signoff run -j 4
+signoff/novagm.toml``) unless the row says otherwise. P5 concerns the redrawn
+gm_cell, which is later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - With range high, a search left at 1 kHz and 10 kHz reads a 20 kHz
+       filter at code 16 only 0.07 dB down at 10 kHz, so every step moves
+       down and the search ends at code 0 or 1. hd3, noise and function kept
+       their 10 kHz range frequencies.
+     - high
+     - Every frequency of findcode.ctl, the trim and model commands, and the
+       response, hd3, noise and function decks is a multiple of the deck
+       parameter fscale = 1 + range. A deck without fscale stops (design
+       failure note "Trim search without fscale").
+     - tests/test_findcode.py runs findcode.ctl on an ideal ladder: the
+       search left at 10 kHz walks a 20 kHz filter down to code 0, the scaled
+       search finds code 21. Row range20_code_offset at tt: both ranges pick
+       code 16. Row range20_fc_trimmed at every corner: 19.91 to 20.33 kHz.
+   * - P2
+     - Repeating every bench with range high would double CI, over its
+       budget.
+     - high
+     - The 20 kHz range runs only what it adds: the trim, the reach deck (fc
+       at codes 0, 16 and 31 and the procedure's code in both ranges, about
+       70 s a corner), and no mismatch sweep. codes and findcode.ctl alter the
+       trim sources in place rather than parse the macro again for every
+       code (codes 95 s a run against 146 s at tt), noise searches on KLU and
+       runs only .noise on Sparse (73 s against 291 s at ss_cold), and wakeup
+       reads the power-down and code-31 supply currents only where their rows
+       are judged.
+     - .ci/run on a clean clone, timed with ``time``, in the design notes'
+       section CI budget.
+   * - P3
+     - An NMOS tie to vcm sits in subthreshold at ss_cold, so an open plate
+       keeps its charge for tens of milliseconds, and the series gates' NMOS
+       halves turn off at a high vcm.
+     - medium
+     - The ties are PMOS, and the PMOS half of each series gate is 16/0.45 um,
+       so that it meets 5 kohm alone at ss_cold (design failure note "Series
+       PMOS of range_switch over its budget"). vcm at ss_cold is now 1.76 V, not
+       the 1.98 V of the review, so the NMOS halves also conduct.
+     - ``range_switch`` on the cell alone: the PMOS half alone 3.60 kohm at
+       ss_cold, the whole gate 0.39 to 0.98 kohm at every corner, 9.3 fF at
+       most left on a node pin, and a plate differential under 1e-5 mV 1 ms
+       after opening from 0.58 V (581 mV with the ties removed).
+   * - P4
+     - The range change as first written could not fail, since the floating
+       section carries no common-mode charge, and a range that never switched
+       passed the function row.
+     - medium
+     - The range change is judged on the differential output against a run
+       that stays in the new range, and the function row adds a 30 kHz tone in
+       the 20 kHz range, 10.9 dB down within 2 dB there and 28.6 dB down in
+       a range that never switched.
+     - ``range_change`` in both directions with a 1 Vpp 2 kHz tone: the output
+       common mode never leaves its 10 mV band, and the differential output
+       settles in 101.9 to 105.0 us, 20 to 10 kHz being the slower direction.
+       ``function`` with range high: the 30 kHz tone 10.85 to 11.58 dB down,
+       the 100 kHz tone at least 42.4 dB below the 2 kHz tone.
+   * - P5
+     - M4 (4/8) and MEP (1.75/8) cannot share a drawn unit, and a unit that
+       can be drawn changes the CMFB mirror ratio.
+     - medium
+     - MEP keeps its size, with M4's length and orientation, beside M4's
+       row. The schematic is unchanged by the second range, and the drawing
+       is redone with the compact gm_cell.
+     - Open until the redrawn gm_cell: LVS in signoff/gm_cell.toml and the
+       cmfb, wakeup and offset rows on its extraction.
+   * - P6
+     - Three range inverters with range floating or at mid-rail draw about
+       10 uA, most of the supply current's margin and far over 200 nA in
+       power-down.
+     - medium
+     - rangeb is the NAND of range and en in each section, so its NMOS path
+       is open in power-down, and the datasheet requires a driven pin.
+     - Row range_pd_current with range at 0, vdd/2 and vdd at every corner:
+       8.2 nA at most, at ff_hot with range high. An inverter not gated by en
+       drew 540 uA at tt with range at vdd/2 on the same bench.
