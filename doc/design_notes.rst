@@ -935,14 +935,17 @@ CI budget
 ---------
 
 CI runs pytest, then ``signoff run`` on signoff/gm_cell.toml and on
-signoff/novagm.toml. On a clean clone at commit 0b6d235, with an empty HOME,
-``.ci/run`` took 22.9 minutes of wall time on eight cores and 157.5
-CPU-minutes of user time (0.9 of system time), timed with ``time``, against
+signoff/novagm.toml. On a clean clone at commit a3a667a, with an empty HOME,
+``.ci/run`` took 33.2 minutes of wall time on eight cores and 216.8
+CPU-minutes of user time (1.4 of system time), timed with ``time``, against
 the budget of 30 minutes and 180 CPU-minutes. Both configurations ended
-SIGNOFF PASS. pytest took 12 s, signoff/gm_cell.toml under a minute, the
-spec check of signoff/novagm.toml 1130 s and its four faults 215 s. The
-table gives the time of each bench in that run, summed over its runs from
-the files that each run wrote: 147.8 minutes in all.
+SIGNOFF PASS. pytest took 14 s, signoff/gm_cell.toml under a minute, the
+spec check of signoff/novagm.toml 1566 s and its five faults 399 s. The
+budget is missed by 3.2 minutes and 37 CPU-minutes, and stands in
+signoff/pending (design failure note "CI over its budget with the second
+range"). The table gives the time of each bench in that run, summed over its
+runs from the files that each run wrote: 203.7 minutes in all. Eight runs
+share eight cores, so each run is slower than alone.
 
 .. list-table::
    :header-rows: 1
@@ -950,39 +953,65 @@ the files that each run wrote: 147.8 minutes in all.
    * - Bench
      - Runs
      - Minutes
-   * - codes (5 corners and 20 mismatch samples, 32 AC sweeps each)
+   * - codes (5 corners and 20 mismatch samples, 32 AC analyses each)
      - 25
-     - 54.2
-   * - trim
+     - 40.4
+   * - trim (15 in the 10 kHz range, 5 in the 20 kHz range)
+     - 20
+     - 33.3
+   * - function (5 in each range)
+     - 10
+     - 27.9
+   * - wakeup (5 in each range, Sparse)
+     - 10
+     - 23.4
+   * - hd3 (10 in the 10 kHz range, 5 in the 20 kHz range)
      - 15
-     - 18.3
-   * - wakeup (Sparse)
-     - 5
-     - 16.4
+     - 19.6
    * - response
      - 25
-     - 12.4
-   * - hd3
+     - 12.3
+   * - noise (5 in each range, .noise on Sparse)
      - 10
-     - 11.5
-   * - function
+     - 8.6
+   * - reach (20 kHz range)
      - 5
-     - 10.5
-   * - noise (Sparse)
-     - 5
-     - 9.5
+     - 7.3
    * - headroom (trim search on the macro, then the lone cell)
      - 5
-     - 5.6
-   * - model (block decks, cell noise, filter AC at four codes)
+     - 6.6
+   * - model (5 in each range)
+     - 10
+     - 6.5
+   * - range_change
      - 5
-     - 2.4
-   * - cmfb, offset, supply, gm_pair, drift, model_codes, booster
-     - 61
-     - 7.0
-   * - the four faults (function at tt, response, cmfb and model_codes at five corners, each after a rebuild)
-     - 16
-     - 3.6 of wall time
+     - 6.0
+   * - pd_current (range at 0, vdd/2 and vdd)
+     - 15
+     - 2.8
+   * - offset, cmfb, supply, drift, gm_pair, model_codes, booster, range_switch
+     - 66
+     - 9.0
+   * - the five faults (function at tt, response, cmfb and model_codes at five corners, reach at tt, each after a rebuild)
+     - 17
+     - 6.7 of wall time
+
+Four changes made room for the second range. codes and findcode.ctl alter
+the trim sources in place between codes, where alterparam and reset parsed
+the whole extracted macro again for every code: one codes run at tt took 92 s
+of one thread against 146 s, with the same fc at every code. noise runs its
+search on KLU and only .noise on Sparse: 73 s against 291 s at ss_cold, with
+the same 81.202 uV. wakeup reads the power-down current only hot and the
+code-31 supply current only at room temperature, where their rows are judged,
+and the 20 kHz range's wake-up runs the wake-up alone. The range fault is
+judged at tt, because a fault's runs are made one at a time.
+
+Every operating point of the macro still needs ngspice's dynamic gmin
+stepping, on the schematic as on the extracted cell, and costs about 2.5 s of
+one thread on the extracted cell. That sets the time of codes (32 operating
+points a run) and much of trim, response and hd3. An operating point that
+converges by Newton's method from a defined start would cut those benches the
+most, and was not tried.
 
 The headroom bench takes about a minute of one thread per corner, because
 every operating point solves the whole macro beside the lone cell. The cmfb
@@ -990,7 +1019,7 @@ and booster sweeps start at 1 mHz, so that the sign of the loop gain is read
 below the CM loop's dominant pole, which doubles their points and costs
 under a minute in all.
 
-Three changes kept the extracted ladder inside the budget. The project's
+Three earlier changes shortened the extracted runs. The project's
 extraction joins each chain of 40 resistor stripes into four sections, which
 took the response deck at tt on the extracted cell from 65 to 38 s of one
 thread (run by hand with ngspice). KLU took one operating
@@ -998,9 +1027,8 @@ point of the extracted filter from 7.7 to 5.5 s. And the extracted ladder no
 longer needs gmin stepping through 820 floating body nets, where the first
 extracted response run was stopped after 447 s.
 
-The codes deck now saves only v(outp) and v(outn), given again after every
-reset because reset drops the save list, and frees each sweep's plot once its
-fc is read. One run at tt on the extracted cell (``/usr/bin/time -v signoff
+The codes deck saves only v(outp) and v(outn) and frees each sweep's plot
+once its fc is read. One run at tt on the extracted cell (``/usr/bin/time -v signoff
 sim -j 1 signoff/novagm.toml codes --corner tt --samples 0``) took 159 s of
 wall time with a peak of 3.49 GB in ngspice at commit 7cb3571, and 137 s with
 a peak of 72 MB at commit 4342357, with the same fc at every code.

@@ -450,8 +450,9 @@ gm_cell, which is later work.
        runs only .noise on Sparse (73 s against 291 s at ss_cold), and wakeup
        reads the power-down and code-31 supply currents only where their rows
        are judged.
-     - .ci/run on a clean clone, timed with ``time``, in the design notes'
-       section CI budget.
+     - .ci/run on a clean clone at commit a3a667a, timed with ``time``: 33.2
+       minutes and 216.8 CPU-minutes, over the budget of 30 and 180. It stands
+       in signoff/pending (design notes, section CI budget).
    * - P3
      - An NMOS tie to vcm sits in subthreshold at ss_cold, so an open plate
        keeps its charge for tens of milliseconds, and the series gates' NMOS

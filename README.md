@@ -132,8 +132,8 @@ Runs:
 <!-- end of 20 kHz range table -->
 
 How each figure was reached, and what was tried and failed, is in the design
-notes, the design review's sections "Review of the first cut" and "Review of
-the built filter", the gm_cell
+notes, the design review's sections "Review of the first cut", "Review of
+the built filter" and "Review of the second range", the gm_cell
 layout user guide and the design failure notes (doc/failures).
 
 ## Using it
@@ -146,7 +146,7 @@ line of its run is its verdict, and only a run whose last line is
 SIGNOFF PASS is signed off. The runs named under the results table end
 SIGNOFF PASS in both views, and so does `signoff run -j 2
 signoff/gm_cell.toml` at commit 8632338. `signoff/pending` lists what is not
-met or not built yet, and is empty at present.
+met or not built yet: at present the CI time budget.
 
 ```
 make              # netlist the cells and run the filter's response at tt
@@ -160,7 +160,7 @@ make datasheet RUN_COMMIT=...  # doc/datasheet.rst from the schematic and extrac
 make check        # pytest, then signoff run on every configuration, then the pending list
 ```
 
-`make check` takes about 23 minutes on eight cores and 158 CPU-minutes (`.ci/run` on a clean clone at commit 0b6d235). The block benches are
+`make check` takes about 33 minutes on eight cores and 217 CPU-minutes (`.ci/run` on a clean clone at commit a3a667a), over the plan's budget of 30 minutes and 180 CPU-minutes, which stands in `signoff/pending`. The block benches are
 run by hand, for example
 `signoff sim signoff/novagm.toml vd2_swing --corner ff_cold --schematic`.
 The CI time of each part is in the design notes, section "CI budget".
