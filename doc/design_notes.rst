@@ -97,8 +97,9 @@ The grounded column is what the sides leave for each node. It allows 4.72 to
 node is that much over its target and the trim takes it up. The switched
 sections add the junction capacitance of their series gates, so each node's
 floating capacitance is about 0.1 pF under the 19.50, 24.32 and 9.93 pF of the
-first cut, which gives the same fc at code 16 (10.718 against 10.717 kHz at tt
-on the schematic). Each fixed capacitor is split into antiparallel halves so
+first cut, which gives the same fc at code 16: 10.718 against 10.717 kHz at tt
+on the schematic, from a one-off AC deck run by hand with signoff sim and not
+kept (design failure note "Ladder sections sized from the plan's halves"). Each fixed capacitor is split into antiparallel halves so
 that the bottom-plate parasitics balance. The MIM area is about 35,600 um^2
 for the ladder and 85,100 um^2 for the capacitors inside the ten cells (CCP,
 CCN, the booster capacitors CBA and CBB, and the divider bypass CFP and CFN).
@@ -130,7 +131,9 @@ PMOS of range_switch over its budget"). vcm at ss_cold is now 1.76 V, not the
 1.98 V that the plan assumed before the bias_core headroom change, so the NMOS
 halves conduct at every corner too. The PMOS-alone row stays at ss_cold, where
 the NMOS threshold is highest; at ff_cold the PMOS half alone reads 52 kohm
-while the whole gate reads 0.39 kohm.
+while the whole gate reads 0.39 kohm (``signoff sim -j 1 --samples 0
+signoff/novagm.toml range_switch --corner ff_cold`` at commit 7f5b21b, on
+the schematic of range_switch).
 
 The trim procedure and every bench frequency scale with the deck parameter
 fscale = 1 + range. The 20 kHz range adds a short deck, reach, in place of the
@@ -828,7 +831,8 @@ nodes. Each section's capacitance is read from the cap_cmim pair inside
 range_switch in the netlist under test and simulated on its node with ideal
 switches, so the cap corner counts. The closed gates add about 22 fF to a
 7.8 pF section and an open section leaves about 3 fF across its node, which
-the model leaves out (about 0.2 % and 0.1 % of fc). The noise band is then
+the model leaves out (about 0.2 % and 0.1 % of fc). These two figures are
+from block decks of one section's schematic at tt, run by hand and not kept. The noise band is then
 100 Hz to 20 kHz.
 
 The trim procedure of src/novagm/trim.py then runs on the model's levels at
@@ -999,9 +1003,12 @@ share eight cores, so each run is slower than alone.
 Four changes made room for the second range. codes and findcode.ctl alter
 the trim sources in place between codes, where alterparam and reset parsed
 the whole extracted macro again for every code: one codes run at tt took 92 s
-of one thread against 146 s, with the same fc at every code. noise runs its
-search on KLU and only .noise on Sparse: 73 s against 291 s at ss_cold, with
-the same 81.202 uV. wakeup reads the power-down current only hot and the
+of one thread against 146 s, with the same fc at every code (``signoff sim
+-j 1 --samples 0 signoff/novagm.toml codes --corner tt`` on the extracted cell
+at commit a9bb0fa, and a trial deck with the sources altered). noise runs its
+search on KLU and only .noise on Sparse: 73 s against 291 s at ss_cold on the
+extracted cell, with the same 81.202 uV (a trial deck by signoff sim against
+the sign-off run at commit c01378b). wakeup reads the power-down current only hot and the
 code-31 supply current only at room temperature, where their rows are judged,
 and the 20 kHz range's wake-up runs the wake-up alone. The range fault is
 judged at tt, because a fault's runs are made one at a time.

@@ -312,6 +312,16 @@ def save(fig, path):
     progress(f"wrote {path} ({size // 1000} kB)")
 
 
+def finish_response(axis):
+    """The -3.01 dB line, limits, labels and legend of a magnitude plot."""
+    axis.axhline(-3.01, color="0.6", linewidth=0.8, linestyle=":")
+    axis.set_ylim(-60, 5)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Differential gain (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+
+
 def draw_response(runs, doc):
     stamp = read_stamp(runs, "curve_response")
     folder = run_folder(runs, "curve_response", "tt")
@@ -322,12 +332,7 @@ def draw_response(runs, doc):
         axis.semilogx(freq, gain, label=name.replace("code", "code "))
     freq, gain = read_response(folder / "curve_response_trimmed.dat")
     axis.semilogx(freq, gain, color="black", linestyle="--", label=f"trimmed, code {code}")
-    axis.axhline(-3.01, color="0.6", linewidth=0.8, linestyle=":")
-    axis.set_ylim(-60, 5)
-    axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("Differential gain (dB)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
+    finish_response(axis)
     save(fig, Path(doc) / "response_curves.png")
 
 
@@ -410,12 +415,7 @@ def draw_ranges(runs, doc):
         code = read_trim_code(folder / "run.log")
         freq, gain = read_response(folder / "curve_response_trimmed.dat")
         axis.semilogx(freq, gain, linestyle=style, label=f"{label}, trimmed code {code}")
-    axis.axhline(-3.01, color="0.6", linewidth=0.8, linestyle=":")
-    axis.set_ylim(-60, 5)
-    axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("Differential gain (dB)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
+    finish_response(axis)
     save(fig, Path(doc) / "response_ranges.png")
 
 

@@ -146,7 +146,9 @@ line of its run is its verdict, and only a run whose last line is
 SIGNOFF PASS is signed off. The runs named under the results table end
 SIGNOFF PASS in both views, and so does `signoff run -j 2
 signoff/gm_cell.toml` at commit 8632338. `signoff/pending` lists what is not
-met or not built yet: at present the CI time budget.
+met or not built yet: at present the CI time budget, the drawn-leaf budgets of
+gm_cell, the layout of range_switch and the layout findings of the design
+review.
 
 ```
 make              # netlist the cells and run the filter's response at tt
