@@ -65,7 +65,8 @@ schematic-png:
 plots: netlists layout pex
 	PYTHONPATH=src $(PYTHON) scripts/plots.py --runs build/plots --doc doc
 
-# datasheet from the schematic and extracted sign-off runs, stamped with the commit they ran at
+# datasheet from the schematic and extracted sign-off runs, stamped with the commit they ran at;
+# the trim section reads the drift bench's log at tt from the extracted run's folder
 RUN_COMMIT ?=
 SCHEMATIC_STAMP ?= signoff run signoff/novagm.toml -D view=schematic -D gm_layout= -D gm_extracted=, commit $(RUN_COMMIT)
 EXTRACTED_STAMP ?= signoff run signoff/novagm.toml, commit $(RUN_COMMIT)

@@ -931,9 +931,10 @@ In the records made at commit 6b25407, every one of the 1000 parts at each
 corner trims to within 10.0 kHz +-3 % (9.76 to 10.19 kHz, Gm sigma 0.51 %
 per cell from the samples of the extracted run at 437e8ce), and fc at the
 code trimmed at 27 C moves by +17.7 % at -20 C and -16.7 % at 85 C, in line
-with the transistors' reported fc_drift of 17.9 %. The filter must therefore be
-trimmed at the temperature of use, or the temperature dependence of Gm
-compensated, which the specification does not ask for.
+with the row fc_drift, +17.9 % at -20 C on the schematic at commit 8bc8348.
+The filter must therefore be trimmed at the temperature of use, or the
+temperature dependence of Gm compensated, which the specification does not
+ask for.
 
 CI budget
 ---------

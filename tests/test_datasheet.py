@@ -251,3 +251,55 @@ def test_unknown_setting_fails(doc, kit, tmp_path):
     extracted.write_text(extracted.read_text() + "range20_fc_trimmed,tt range:1,20.0,kHz,extracted\n")
     status, _ = generate(doc, kit, extracted=extracted)
     assert status == 1
+
+
+def drift_log(values):
+    return values.parents[1] / "spec" / "drift" / "tt" / "command.log"
+
+
+def write_drift(values, drift_pct, fc27, cold, hot, row_value=None):
+    drift_log(values).write_text(f"drift_pct = {drift_pct}\nfc27_khz = {fc27}\nfc_cold_khz = {cold}\n"
+                                 f"fc_hot_khz = {hot}\ncode = 17\n")
+    if row_value is not None:
+        lines = [line for line in values.read_text().splitlines() if not line.startswith("fc_drift,")]
+        values.write_text("\n".join(lines + [f"fc_drift,tt,{row_value},%,extracted"]) + "\n")
+
+
+def test_trim_temperature_from_the_drift_log(doc, kit):
+    status, out = generate(doc, kit)
+    assert status == 0
+    section = " ".join(out.read_text().split("Setting the corner frequency", 1)[1].split("Power-down")[0].split())
+    assert "hold at the temperature and supply at which you run the trim" in section
+    assert ("fc on the extracted layout is 10 kHz at 27 C, 11.8 kHz at -20 C (+18 %) and 8.35 kHz at 85 C"
+            " (-16.5 %). These figures come from the drift bench at tt in the extracted run, signoff run extracted,"
+            " commit abc1234.") in section
+
+
+def test_drift_larger_when_hot(tmp_path, doc, kit):
+    extracted = copy_run(tmp_path, EXTRACTED, "run")
+    write_drift(extracted, -20, 10, 11, 8, row_value=-20)
+    status, out = generate(doc, kit, extracted=extracted)
+    assert status == 0
+    text = " ".join(out.read_text().split())
+    assert "11 kHz at -20 C (+10 %) and 8 kHz at 85 C (-20 %)" in text
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "other_run", "not_larger", "no_frequency", "no_row"])
+def test_bad_drift_log_fails(tmp_path, doc, kit, case):
+    extracted = copy_run(tmp_path, EXTRACTED, "run")
+    log = drift_log(extracted)
+    if case == "missing":
+        log.unlink()
+    elif case == "garbled":
+        shutil.copy(CASES / "datasheet_drift_garbled.log", log)
+    elif case == "other_run":
+        write_drift(extracted, 17.5, 10, 11.75, 8.35)
+    elif case == "not_larger":
+        write_drift(extracted, 18, 10, 11.8, 7.9)
+    elif case == "no_frequency":
+        write_drift(extracted, 18, 10, 11.8, -8.35)
+    else:
+        lines = [line for line in extracted.read_text().splitlines() if not line.startswith("fc_drift,")]
+        extracted.write_text("\n".join(lines) + "\n")
+    status, out = generate(doc, kit, extracted=extracted)
+    assert status == 1 and not out.exists()

@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .results import MODEL_ROWS, ResultsError, has_limit, is_range_row, read_values
+from .spiceout import SpiceOutputError, read_log_values
 from .worst import margin, worst
 
 KIT = "ihp-sg13g2"
@@ -23,6 +24,10 @@ PUBLISHED_FOM_J = (2e-13, 4e-13)
 TYPICAL = "tt"
 SAMPLE = re.compile(r"(\S+) sample (\d+)")
 SETTING = re.compile(r"\w+=[-+0-9.eE]+")
+DRIFT_LOG = Path("drift") / TYPICAL / "command.log"
+DRIFT_FIGURES = ("drift_pct", "fc27_khz", "fc_cold_khz", "fc_hot_khz")
+# printed to six digits, so the percentages agree to about 1e-3 %
+DRIFT_TOLERANCE_PCT = 0.01
 
 # files that name an installed kit's version or commit, most specific first
 VERSION_FILES = (".config/nodeinfo.json", "VERSION", "version", ".version", "COMMIT", "commit", "SOURCES")
@@ -54,6 +59,16 @@ class Run:
     stamp: str
     verdict: str
     items: dict
+
+
+@dataclass
+class Drift:
+    """fc of the drift bench at tt, with the code trimmed at 27 C."""
+    fc27_khz: float
+    cold_khz: float
+    hot_khz: float
+    cold_pct: float
+    hot_pct: float
 
 
 @dataclass
@@ -104,7 +119,7 @@ def check_config(config):
     missing = sorted({source for source in MODEL_ROWS.values() if source not in names})
     if missing:
         raise DatasheetError(f"model rows not in the configuration: {', '.join(missing)}")
-    for row in list(MODEL_ROWS) + ["supply_current"]:
+    for row in list(MODEL_ROWS) + ["supply_current", "fc_drift"]:
         if row not in names:
             raise DatasheetError(f"row {row} not in the configuration")
 
@@ -144,6 +159,34 @@ def read_run(view, values_path, stamp, corners, names):
 
     verdict, items = read_report(values_path.parent.parent / "report.json")
     return Run(view, values, stamp, verdict, items)
+
+
+def read_drift(values_path, run):
+    """fc at 27, -20 and 85 C from the drift bench's log at tt in the run's own folder."""
+    path = Path(values_path).parent / DRIFT_LOG
+    try:
+        found = read_log_values(path, DRIFT_FIGURES)
+    except SpiceOutputError as error:
+        raise DatasheetError(str(error)) from None
+    for name in DRIFT_FIGURES[1:]:
+        if found[name] <= 0:
+            raise DatasheetError(f"{path}: {name} = {found[name]:g} is not a frequency")
+    fc27 = found["fc27_khz"]
+    cold_pct = (found["fc_cold_khz"] - fc27) / fc27 * 100
+    hot_pct = (found["fc_hot_khz"] - fc27) / fc27 * 100
+
+    # refuse a log that is not the one behind the run's fc_drift value
+    row_values = [value for row, where, value, unit, netlist in run.values if row == "fc_drift" and is_typical(where)]
+    if len(row_values) != 1:
+        raise DatasheetError(f"{run.view} run: {len(row_values)} values of fc_drift at {TYPICAL}, expected 1")
+    if abs(found["drift_pct"] - row_values[0]) > DRIFT_TOLERANCE_PCT:
+        raise DatasheetError(f"{path}: drift_pct = {found['drift_pct']:g}, but the run's fc_drift at {TYPICAL}"
+                             f" is {row_values[0]:g}")
+    larger = max(cold_pct, hot_pct, key=abs)
+    if abs(found["drift_pct"] - larger) > DRIFT_TOLERANCE_PCT:
+        raise DatasheetError(f"{path}: drift_pct = {found['drift_pct']:g} is not the larger deviation of"
+                             f" {cold_pct:+.4g} % and {hot_pct:+.4g} %")
+    return Drift(fc27, found["fc_cold_khz"], found["fc_hot_khz"], cold_pct, hot_pct)
 
 
 def corner_of(where):
@@ -671,6 +714,8 @@ peak per side, each projected after 0.3 ms of settling, and then checks fc at
 the picked code by AC analysis with 1.8 pF and 2.2 pF per output. Its results
 are the rows fc_trimmed and fc_trimmed_mismatch.
 
+{trim_temperature}
+
 Each range is trimmed on its own with the same procedure. For the 20 kHz range,
 hold range high and double every frequency: the reference is taken at 2 kHz and
 the bisection runs at 20 kHz. Store both codes and apply the code of the range
@@ -806,6 +851,17 @@ def kit_text(kit):
                 " shows even where the version does not.")
 
 
+def trim_temperature_text(drift, extracted):
+    return wrap(
+        "The rows fc_trimmed and fc_trimmed_mismatch hold at the temperature and supply at which you run the"
+        " trim. A code trimmed at 27 C and then held moves fc as the row fc_drift gives, so run the trim at the"
+        " temperature of use. With the code trimmed at 27 C and 3.3 V on typical transistors, fc on the"
+        f" extracted layout is {drift.fc27_khz:.4g} kHz at 27 C, {drift.cold_khz:.4g} kHz at -20 C"
+        f" ({drift.cold_pct:+.4g} %) and {drift.hot_khz:.4g} kHz at 85 C ({drift.hot_pct:+.4g} %). These figures"
+        f" come from the drift bench at {TYPICAL} in the extracted run, {escape(extracted.stamp)}. Across the"
+        " supply range fc moves far less, as the row fc_supply gives.")
+
+
 def figures_text(entries):
     blocks = []
     for name, caption in entries:
@@ -833,7 +889,7 @@ def range_rows(specs_list):
     return rows
 
 
-def render(config, schematic, extracted, kit):
+def render(config, schematic, extracted, drift, kit):
     specs = {spec["name"]: spec for spec in config["specs"]}
     rows = table_rows(config["specs"])
     second = range_rows(config["specs"])
@@ -848,6 +904,7 @@ def render(config, schematic, extracted, kit):
         range_performance=performance_table(specs, second, schematic, extracted),
         range_definitions=definitions_table(specs, second, corners),
         stamps=stamps_text(schematic, extracted),
+        trim_temperature=trim_temperature_text(drift, extracted),
         fom_run=wrap(f"Run: {escape(extracted.stamp)}, verdict SIGNOFF {extracted.verdict}."),
         definitions=definitions_table(specs, rows, corners),
         fom=fom_table(fom),
@@ -866,7 +923,8 @@ def main(argv=None):
     parser.add_argument("--schematic", nargs=2, metavar=("VALUES", "STAMP"), required=True,
                         help="spec/values.csv of the schematic run, and the run's command and commit")
     parser.add_argument("--extracted", nargs=2, metavar=("VALUES", "STAMP"), required=True,
-                        help="spec/values.csv of the extracted run, and the run's command and commit")
+                        help="spec/values.csv of the extracted run, and the run's command and commit;"
+                             " the drift bench's log at tt is read from the same folder")
     parser.add_argument("--out", default="doc/datasheet.rst")
     parser.add_argument("--root", default=".", help="project root, against which the configuration's paths are read")
     parser.add_argument("--pdk-root", default=None, help="kit folder, PDK_ROOT by default")
@@ -880,11 +938,13 @@ def main(argv=None):
         for view, (path, stamp) in (("schematic", args.schematic), ("extracted", args.extracted)):
             print(f"datasheet: reading the {view} run from {path}", file=sys.stderr)
             runs[view] = read_run(view, path, stamp, corners, names)
+        print(f"datasheet: reading the drift bench at {TYPICAL} beside {args.extracted[0]}", file=sys.stderr)
+        drift = read_drift(args.extracted[0], runs["extracted"])
         kit = kit_version(args.pdk_root or os.environ.get("PDK_ROOT"), config["kit"] or KIT)
         print(f"datasheet: kit {kit}", file=sys.stderr)
         out = Path(args.out)
         check_images(out.parent)
-        text = render(config, runs["schematic"], runs["extracted"], kit)
+        text = render(config, runs["schematic"], runs["extracted"], drift, kit)
         out.write_text(text)
     except (DatasheetError, OSError, ValueError, KeyError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
