@@ -952,6 +952,15 @@ range"). The table gives the time of each bench in that run, summed over its
 runs from the files that each run wrote: 203.7 minutes in all. Eight runs
 share eight cores, so each run is slower than alone.
 
+With the same benches, ``.ci/run`` on a clean clone at commit 1723faf, with an
+empty HOME, took 26.0 minutes of wall time and 171.0 CPU-minutes of user time
+(0.7 of system time), timed with ``time``. That is within the budget. Both
+configurations ended SIGNOFF PASS. pytest took 12.5 s, the spec check of
+signoff/novagm.toml 1278 s and its five faults 256 s. The three runs before it,
+at a3a667a, a350b5d and 8dc221f, took 33.2 to 34.2 minutes and 216.8 to 230.1
+CPU-minutes. The spread between runs of unchanged benches is therefore larger
+than the 9 CPU-minutes of margin, and the item stays in signoff/pending.
+
 .. list-table::
    :header-rows: 1
 

@@ -13,6 +13,7 @@ CASES = Path(__file__).parent / "cases"
 CONFIG = "tests/cases/datasheet_config.toml"
 SCHEMATIC = CASES / "datasheet_schematic" / "spec" / "values.csv"
 EXTRACTED = CASES / "datasheet_extracted" / "spec" / "values.csv"
+DRIFT = CASES / "datasheet_drift_output.txt"
 IMAGES = [name for name, _ in datasheet.DRAWINGS + datasheet.CURVES]
 
 
@@ -34,8 +35,10 @@ def doc(tmp_path):
     return folder
 
 
-def generate(doc, kit, schematic=SCHEMATIC, extracted=EXTRACTED):
+def generate(doc, kit, schematic=SCHEMATIC, extracted=None):
     out = doc / "datasheet.rst"
+    if extracted is None:
+        extracted = copy_run(doc.parent, EXTRACTED, "extracted")
     status = datasheet.main(["--config", CONFIG, "--root", str(ROOT), "--pdk-root", str(kit), "--out", str(out),
                              "--schematic", str(schematic), "signoff run schematic, commit abc1234",
                              "--extracted", str(extracted), "signoff run extracted, commit abc1234"])
@@ -45,6 +48,11 @@ def generate(doc, kit, schematic=SCHEMATIC, extracted=EXTRACTED):
 def copy_run(tmp_path, source, name):
     folder = tmp_path / name
     shutil.copytree(source.parents[1], folder)
+
+    # place the drift bench's log where the sign-off writes it
+    log = folder / "spec" / "drift" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    shutil.copy(DRIFT, log)
     return folder / "spec" / "values.csv"
 
 
@@ -291,7 +299,7 @@ def test_bad_drift_log_fails(tmp_path, doc, kit, case):
     if case == "missing":
         log.unlink()
     elif case == "garbled":
-        shutil.copy(CASES / "datasheet_drift_garbled.log", log)
+        shutil.copy(CASES / "datasheet_drift_garbled.txt", log)
     elif case == "other_run":
         write_drift(extracted, 17.5, 10, 11.75, 8.35)
     elif case == "not_larger":

@@ -25,3 +25,8 @@ trim, response and hd3. Not tried yet: an operating point that converges
 without gmin stepping, one deck for the trim command's three AC checks, and
 the 20 kHz range's function and hd3 transients at the 10 kHz range's time step
 (half the steps, 50 points a period of the 100 kHz tone).
+
+A later clean-clone run at commit 1723faf, with the same benches, took 26.0
+minutes and 171.0 CPU-minutes, within the budget. Three runs before it were
+over by 3 to 4 minutes and 37 to 50 CPU-minutes, so the spread between runs
+is larger than the margin, and the item stays open.

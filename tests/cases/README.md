@@ -37,8 +37,8 @@ These inputs were written for the project's own tests.
 | datasheet_schematic/, datasheet_extracted/ | hand-written values.csv and report.json with known worst cases: m3_headroom has no value on the extracted view, and model_reach_high misses at ff_hot |
 | datasheet_values_garbled.csv | the extracted values with one digit of line 18 replaced by the letter l |
 | datasheet_values_unknown_place.csv | the extracted values with one place changed to ss_cool |
-| datasheet_extracted/spec/drift/tt/command.log | hand-written log in the form of the drift bench's at tt, trimmed at 27 C to 10 kHz, +18 % at -20 C and -16.5 % at 85 C |
-| datasheet_drift_garbled.log | that log with the last digit of fc_hot_khz replaced by the letter l |
+| datasheet_drift_output.txt | hand-written output in the form of the drift bench's at tt, which the tests place in a copy of datasheet_extracted/ as spec/drift/tt/command.log, trimmed at 27 C to 10 kHz, +18 % at -20 C and -16.5 % at 85 C |
+| datasheet_drift_garbled.txt | that output with the last digit of fc_hot_khz replaced by the letter l |
 | plots_cases.sp | hand-written RC deck with its pole at 10 kHz and a 1 kohm source |
 | plots_response.dat, plots_noise.dat, plots_wakeup.dat | written by `ngspice -b plots_cases.sp` |
 | plots_codes_run_output.txt | hand-written text in the form of the codes bench's log, with fc = 5 x 1.04^code |
